@@ -1,0 +1,54 @@
+sumwake int1 input-referred offset
+* vin, vrefp and vrefn all sit at vcm, so every clock moves v1 by 0.25 times
+* the offset referred to vin (op-amp residue, charge injection, leakage).
+
+.param per=15.625u
+
+* SUPPLIES AND REFERENCES
+vdd avdd 0 {vdd}
+vss vss 0 0
+vcmsrc cmsrc 0 {vdd/2}
+rcm cmsrc vcm 1k
+rrp cmsrc vrefp 1k
+rrn cmsrc vrefn 1k
+rin cmsrc vin 5k
+
+* CONTROLS
+vclk clksrc 0 pulse(0 {vdd} 0 10n 10n {per/2-10n} {per})
+rclk clksrc clk 1k
+vrun runsrc 0 {vdd}
+rrun runsrc run 1k
+vpd pdsrc 0 0
+rpd pdsrc pd 1k
+vrst rstsrc 0 pwl(0 {vdd} {3*per+20n} {vdd} {3*per+30n} 0)
+rrst rstsrc rst 1k
+vrstb rstbsrc 0 pwl(0 0 {3*per+20n} 0 {3*per+30n} {vdd})
+rrstb rstbsrc rstb 1k
+vy ysrc 0 {vdd}
+ry ysrc y 1k
+vyb ybsrc 0 0
+ryb ybsrc yb 1k
+
+* BLOCKS
+xclk avdd vss clk run p1 p1b p1a p1ab p2 p2b p2a p2ab strobe sumwake_clkgen
+xdac avdd vss p2 y yb dp dpb dn dnb sumwake_dac
+xbias avdd vss pd ib1 ib2 sumwake_bias
+xint1 avdd vss vin vrefp vrefn vcm v1 p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb ib1 pd sumwake_int1
+xint2 avdd vss v1 vrefp vrefn vcm v2 p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb ib2 pd sumwake_int2
+cstrobe strobe vss 10f
+cv2 v2 vss 5f
+
+.control
+set num_threads=1
+save v(v1)
+tran 20n 172u
+let per = 15.625u
+let t = 3.5*per - 0.3u
+meas tran v1_first find v(v1) at=$&t
+let t = 10.5*per - 0.3u
+meas tran v1_last find v(v1) at=$&t
+let drift_mv = 1000*(v1_last - v1_first)/7
+let offset_mv = drift_mv/0.25
+print offset_mv drift_mv
+.endc
+.end

@@ -1,0 +1,415 @@
+package require Tcl 8.6
+package provide sumwake::measure 1.0
+
+namespace eval ::sumwake::measure {
+    namespace export read_table column edges sample_at bits density count_edges \
+        average peak_excursion fft hann sndr power_spectrum load_vectors \
+        run_setting report bits_after wakeup_figures loop_sndr run_folder
+}
+
+# TABLE INPUT
+
+# Reads an ngspice wrdata file. Every line must hold the same count of
+# numbers; a short, empty or non-numeric file is an error, never a zero.
+proc ::sumwake::measure::read_table {path {columns 0}} {
+    if {![file readable $path]} {
+        error "measure: no data file $path"
+    }
+    set handle [open $path r]
+    set rows {}
+    set width -1
+    set lineNumber 0
+    while {[gets $handle line] >= 0} {
+        incr lineNumber
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {[string index $line 0] in {# *}} continue
+        set fields [regexp -all -inline {\S+} $line]
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                close $handle
+                error "measure: $path line $lineNumber: not a number: $field"
+            }
+        }
+        if {$width < 0} {
+            set width [llength $fields]
+        } elseif {[llength $fields] != $width} {
+            close $handle
+            error "measure: $path line $lineNumber: [llength $fields] fields, expected $width"
+        }
+        lappend rows $fields
+    }
+    close $handle
+    if {[llength $rows] < 2} {
+        error "measure: $path holds [llength $rows] data lines"
+    }
+    if {$columns > 0 && $width != $columns} {
+        error "measure: $path has $width columns, expected $columns"
+    }
+    return $rows
+}
+
+proc ::sumwake::measure::column {rows index} {
+    set values {}
+    foreach row $rows {
+        lappend values [lindex $row $index]
+    }
+    return $values
+}
+
+# EDGES AND SAMPLING
+
+# Crossing times of a threshold, linearly interpolated. direction is rise
+# or fall.
+proc ::sumwake::measure::edges {times values threshold direction} {
+    if {$direction ni {rise fall}} {
+        error "measure: edge direction must be rise or fall, not $direction"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "measure: [llength $times] times against [llength $values] values"
+    }
+    set crossings {}
+    set previousTime [lindex $times 0]
+    set previousValue [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set wasLow [expr {$previousValue < $threshold}]
+        set isLow [expr {$value < $threshold}]
+        if {($direction eq "rise" && $wasLow && !$isLow) ||
+            ($direction eq "fall" && !$wasLow && $isLow)} {
+            set span [expr {$value - $previousValue}]
+            set fraction [expr {($threshold - $previousValue) / $span}]
+            lappend crossings [expr {$previousTime + $fraction * ($time - $previousTime)}]
+        }
+        set previousTime $time
+        set previousValue $value
+    }
+    return $crossings
+}
+
+# Value of a waveform at each given instant, linearly interpolated. The
+# instants must rise and lie inside the record.
+proc ::sumwake::measure::sample_at {times values instants} {
+    set samples {}
+    set index 0
+    set last [expr {[llength $times] - 1}]
+    foreach instant $instants {
+        if {$instant < [lindex $times 0] || $instant > [lindex $times end]} {
+            error "measure: instant $instant lies outside the record"
+        }
+        while {$index < $last - 1 && [lindex $times [expr {$index + 1}]] < $instant} {
+            incr index
+        }
+        set t0 [lindex $times $index]
+        set t1 [lindex $times [expr {$index + 1}]]
+        set v0 [lindex $values $index]
+        set v1 [lindex $values [expr {$index + 1}]]
+        if {$t1 == $t0} {
+            lappend samples $v1
+        } else {
+            lappend samples [expr {$v0 + ($v1 - $v0) * ($instant - $t0) / ($t1 - $t0)}]
+        }
+    }
+    return $samples
+}
+
+# Bits from logic levels: 1 above the threshold, else 0.
+proc ::sumwake::measure::bits {levels threshold} {
+    set result {}
+    foreach level $levels {
+        lappend result [expr {$level > $threshold ? 1 : 0}]
+    }
+    return $result
+}
+
+proc ::sumwake::measure::density {bits} {
+    if {[llength $bits] == 0} {
+        error "measure: density of no bits"
+    }
+    set ones 0
+    foreach bit $bits {
+        if {$bit ni {0 1}} {
+            error "measure: $bit is not a bit"
+        }
+        incr ones $bit
+    }
+    return [expr {double($ones) / [llength $bits]}]
+}
+
+# Rising clock edges after start up to and including the one on which the
+# event happened. An event within guard seconds after an edge belongs to that
+# edge (clock-to-output delay).
+proc ::sumwake::measure::count_edges {clockEdges start event guard} {
+    if {$event < $start} {
+        error "measure: event at $event comes before the start at $start"
+    }
+    set count 0
+    set lastCounted {}
+    foreach edge $clockEdges {
+        if {$edge <= $start} continue
+        if {$edge > $event} break
+        incr count
+        set lastCounted $edge
+    }
+    if {$count == 0 || $event - $lastCounted > $guard} {
+        error "measure: event at $event follows no clock edge within $guard s"
+    }
+    return $count
+}
+
+# Time average over [from, to] by the trapezoid rule.
+proc ::sumwake::measure::average {times values from to} {
+    if {$to <= $from} {
+        error "measure: empty window $from to $to"
+    }
+    if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+        error "measure: window $from to $to lies outside the record"
+    }
+    set area 0.0
+    foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
+            v0 [lrange $values 0 end-1] v1 [lrange $values 1 end] {
+        if {$t1 <= $from || $t0 >= $to} continue
+        set a [expr {max($t0, $from)}]
+        set b [expr {min($t1, $to)}]
+        if {$b <= $a} continue
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set va [expr {$v0 + $slope * ($a - $t0)}]
+        set vb [expr {$v0 + $slope * ($b - $t0)}]
+        set area [expr {$area + 0.5 * ($va + $vb) * ($b - $a)}]
+    }
+    return [expr {$area / ($to - $from)}]
+}
+
+# Largest distance from a reference level, either side.
+proc ::sumwake::measure::peak_excursion {values reference} {
+    if {[llength $values] == 0} {
+        error "measure: peak of no values"
+    }
+    set worst 0.0
+    foreach value $values {
+        set distance [expr {abs($value - $reference)}]
+        if {$distance > $worst} {
+            set worst $distance
+        }
+    }
+    return $worst
+}
+
+# SPECTRUM
+
+# In-place radix-2 FFT on lists of real and imaginary parts.
+proc ::sumwake::measure::fft {real imag} {
+    set n [llength $real]
+    if {$n < 2 || ($n & ($n - 1)) != 0} {
+        error "measure: FFT length $n is not a power of two"
+    }
+    set j 0
+    for {set i 0} {$i < $n - 1} {incr i} {
+        if {$i < $j} {
+            set swap [lindex $real $i]
+            lset real $i [lindex $real $j]
+            lset real $j $swap
+            set swap [lindex $imag $i]
+            lset imag $i [lindex $imag $j]
+            lset imag $j $swap
+        }
+        set k [expr {$n >> 1}]
+        while {$k <= $j} {
+            set j [expr {$j - $k}]
+            set k [expr {$k >> 1}]
+        }
+        set j [expr {$j + $k}]
+    }
+    set pi [expr {acos(-1.0)}]
+    for {set size 2} {$size <= $n} {set size [expr {$size * 2}]} {
+        set half [expr {$size / 2}]
+        set step [expr {-2.0 * $pi / $size}]
+        for {set m 0} {$m < $half} {incr m} {
+            set wr [expr {cos($step * $m)}]
+            set wi [expr {sin($step * $m)}]
+            for {set start $m} {$start < $n} {incr start $size} {
+                set other [expr {$start + $half}]
+                set xr [lindex $real $other]
+                set xi [lindex $imag $other]
+                set tr [expr {$wr * $xr - $wi * $xi}]
+                set ti [expr {$wr * $xi + $wi * $xr}]
+                set ur [lindex $real $start]
+                set ui [lindex $imag $start]
+                lset real $start [expr {$ur + $tr}]
+                lset imag $start [expr {$ui + $ti}]
+                lset real $other [expr {$ur - $tr}]
+                lset imag $other [expr {$ui - $ti}]
+            }
+        }
+    }
+    return [list $real $imag]
+}
+
+proc ::sumwake::measure::hann {n} {
+    set pi [expr {acos(-1.0)}]
+    set window {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend window [expr {0.5 - 0.5 * cos(2.0 * $pi * $i / $n)}]
+    }
+    return $window
+}
+
+# One-sided power per bin of a Hann-windowed record, bins 0 to n/2.
+proc ::sumwake::measure::power_spectrum {samples} {
+    set n [llength $samples]
+    set real {}
+    set imag {}
+    foreach sample $samples weight [hann $n] {
+        lappend real [expr {$sample * $weight}]
+        lappend imag 0.0
+    }
+    lassign [fft $real $imag] real imag
+    set power {}
+    for {set k 0} {$k <= $n / 2} {incr k} {
+        set re [lindex $real $k]
+        set im [lindex $imag $k]
+        lappend power [expr {$re * $re + $im * $im}]
+    }
+    return $power
+}
+
+# SNDR in dB over the band [0, n / (2 osr)] bins. The signal takes its bin and
+# the Hann window's two neighbours each side; DC and the two bins above it are
+# left out. Every other in-band bin counts as noise and distortion.
+proc ::sumwake::measure::sndr {samples signalBin osr} {
+    set n [llength $samples]
+    set bandEdge [expr {$n / (2 * $osr)}]
+    if {$signalBin < 3 || $signalBin + 2 > $bandEdge} {
+        error "measure: signal bin $signalBin is outside the band (3 to [expr {$bandEdge - 2}])"
+    }
+    set power [power_spectrum $samples]
+    set signal 0.0
+    set noise 0.0
+    for {set k 3} {$k <= $bandEdge} {incr k} {
+        if {abs($k - $signalBin) <= 2} {
+            set signal [expr {$signal + [lindex $power $k]}]
+        } else {
+            set noise [expr {$noise + [lindex $power $k]}]
+        }
+    }
+    if {$signal <= 0.0} {
+        error "measure: no signal in bin $signalBin"
+    }
+    # Rounding alone leaves about 1e-30 of the signal in the other bins.
+    if {$noise <= 1e-20 * $signal} {
+        error "measure: no noise in band, so SNDR is undefined"
+    }
+    return [expr {10.0 * log10($signal / $noise)}]
+}
+
+# Reads a wrdata file written with wr_singlescale, whose columns are time and
+# then the named vectors in order, into a dict of lists.
+proc ::sumwake::measure::load_vectors {path names} {
+    set rows [read_table $path [expr {[llength $names] + 1}]]
+    set vectors [dict create time [column $rows 0]]
+    set index 1
+    foreach name $names {
+        dict set vectors $name [column $rows $index]
+        incr index
+    }
+    return $vectors
+}
+
+# Environment figure set by signoff for every run, such as SIGNOFF_VDD.
+proc ::sumwake::measure::run_setting {name} {
+    if {![info exists ::env($name)] || ![string is double -strict $::env($name)]} {
+        error "measure: $name is not set to a number"
+    }
+    return $::env($name)
+}
+
+proc ::sumwake::measure::report {name value} {
+    puts [format "%s = %.6g" $name $value]
+}
+
+# WHOLE-LOOP FIGURES
+
+# Bits of y taken on the falling clock edges that follow an instant, where y
+# is stable (the comparator decides just after the rising edge).
+proc ::sumwake::measure::bits_after {vectors after count vdd} {
+    set times [dict get $vectors time]
+    set falls {}
+    foreach edge [edges $times [dict get $vectors clk] [expr {$vdd / 2}] fall] {
+        if {$edge > $after} {
+            lappend falls $edge
+        }
+    }
+    if {[llength $falls] < $count} {
+        error "measure: [llength $falls] falling clock edges after $after s, $count needed"
+    }
+    set falls [lrange $falls 0 [expr {$count - 1}]]
+    return [list [bits [sample_at $times [dict get $vectors y] $falls] [expr {$vdd / 2}]] $falls]
+}
+
+# Wake-up figures from vectors clk pd ready y v1 v2 iavdd idvdd: clock edges
+# from pd release to ready, ones-density and supply power over the given
+# cycles after ready, and the integrators' peak excursions from vcm there.
+proc ::sumwake::measure::wakeup_figures {vectors vdd dvdd period cycles} {
+    set times [dict get $vectors time]
+    set releases [edges $times [dict get $vectors pd] [expr {$dvdd / 2}] fall]
+    set readies [edges $times [dict get $vectors ready] [expr {$dvdd / 2}] rise]
+    if {[llength $releases] == 0} {
+        error "measure: pd never falls"
+    }
+    set release [lindex $releases 0]
+    set ready {}
+    foreach edge $readies {
+        if {$edge > $release} {
+            set ready $edge
+            break
+        }
+    }
+    if {$ready eq ""} {
+        error "measure: ready never rises after the release at $release s"
+    }
+    set rises [edges $times [dict get $vectors clk] [expr {$vdd / 2}] rise]
+    set figures [dict create ready_cycles [count_edges $rises $release $ready [expr {$period / 8}]]]
+    dict set figures ready_us [expr {($ready - $release) * 1e6}]
+
+    lassign [bits_after $vectors $ready $cycles $vdd] bits falls
+    dict set figures density [density $bits]
+
+    set from $ready
+    set to [expr {$ready + $cycles * $period}]
+    set power {}
+    foreach ia [dict get $vectors iavdd] id [dict get $vectors idvdd] {
+        lappend power [expr {-($vdd * $ia + $dvdd * $id)}]
+    }
+    dict set figures power_uw [expr {1e6 * [average $times $power $from $to]}]
+
+    foreach name {v1 v2} {
+        set window {}
+        foreach time $times value [dict get $vectors $name] {
+            if {$time >= $from && $time <= $to} {
+                lappend window $value
+            }
+        }
+        dict set figures ${name}_peak_mv [expr {1e3 * [peak_excursion $window [expr {$vdd / 2}]]}]
+    }
+    return $figures
+}
+
+# SNDR of a whole-loop record: the bits taken settle cycles after ready, over
+# count cycles, as +1 and -1.
+proc ::sumwake::measure::loop_sndr {vectors vdd period settle count signalBin osr} {
+    set times [dict get $vectors time]
+    set readies [edges $times [dict get $vectors ready] [expr {$vdd / 2}] rise]
+    if {[llength $readies] == 0} {
+        error "measure: ready never rises"
+    }
+    set start [expr {[lindex $readies 0] + $settle * $period}]
+    lassign [bits_after $vectors $start $count $vdd] bits falls
+    set samples [lmap bit $bits {expr {2.0 * $bit - 1.0}}]
+    return [list [sndr $samples $signalBin $osr] $samples]
+}
+
+proc ::sumwake::measure::run_folder {} {
+    if {![info exists ::env(SIGNOFF_DIR)] || ![file isdirectory $::env(SIGNOFF_DIR)]} {
+        error "measure: SIGNOFF_DIR does not name a run folder"
+    }
+    return $::env(SIGNOFF_DIR)
+}

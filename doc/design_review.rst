@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had taken no part in
+it and were given only the requirements and the plan. They worked concrete
+cases through it by hand (headroom, range, stability and start-up at the worst
+corner, the sequencer's sequences, the CPU time of the longest run) and
+reported only faults they could show. A second review of the plan added case
+S1. The table keeps each failing case, the fix taken into the plan, and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - The sequencer saw pd only through its release synchroniser while the
+       clocks and the bias took the raw pin. A pd rise just after a clock edge
+       froze y with ready still high for two or three samples, and a short pd
+       pulse, or pd with the clock stopped, never reached the sequencer, so the
+       reset after release was skipped.
+     - serious
+     - pd clears every sequencer flop asynchronously. The clock generator runs
+       on the sequencer's run output, which rises with the integrator reset on
+       the second edge after release. Only the bias takes the raw pin. ready
+       comes at most wake + 3 periods after release.
+     - wakeup (normal release); seq_cells and seq_cosim (pd raised mid-run,
+       8 us pd pulse, clock stopped during pd). The wake_modes bench on the
+       whole macro is not built yet and is listed in signoff/pending.
+   * - R2
+     - loop_tt with the sequencer's standard cells on transistors, about
+       4,200 clocks, was estimated at 30 to 100 minutes on one core.
+     - serious
+     - loop_tt runs the sequencer's RTL through d_cosim behind the kit's
+       buffer cells and saves only clk, ready, y and the integrator outputs.
+       Its record length follows a timed 64-clock run. Active power is taken
+       from the wakeup deck, which keeps the sequencer's cells.
+     - The 64-clock timing and the CPU time of each bench, in the README's
+       results.
+   * - R3
+     - Three virtual-ground switches of 0.5 um\ :sup:`2` each inject charge of
+       one sign at the phase ends, about 3 mV referred to vin through
+       Cs1 = 0.5 pF, beyond the 2 mV offset row before any mismatch.
+     - serious
+     - Charge injection is budgeted at 0.5 mV referred to vin in total. The
+       virtual-ground switches are kept at W L <= 0.15 um\ :sup:`2` where
+       their on-resistance allows, and the wide loop switches get half-size
+       dummies.
+     - int1_offset, 30 mismatch samples at each corner (mean and 3 sigma).
+   * - R4
+     - 100 kOhm allowed for each of the two switches inside op-amp 1's loop
+       adds about 16 degrees of lag at the 1.9 MHz crossover, so the margin
+       falls to about 64 degrees against the 65 degree target.
+     - minor
+     - The loop switches are held to 20 kOhm, and the phase-margin benches
+       keep the real switches in place.
+     - int1_loop and int2_loop, both phase states, every corner.
+   * - R5
+     - At a 1 MHz unity-gain frequency with a large input pair (0.3 pF), the
+       phase-2 feedback factor is 0.46 and settling to 0.01 % takes 3.5 us
+       against the 3 us allowed.
+     - minor
+     - The unity-gain floor is raised to 1.5 MHz.
+     - int1_step at slow_1p08V_0C (the charge-transfer error includes
+       settling).
+   * - R6
+     - The settling budget did not add up: 200 ns for each switch, two
+       switches in Cs1's path, op-amp settling and slewing came to about
+       4.5 us against a 3 us line.
+     - minor
+     - One whole-phase budget of 5 us of the 7.5 us phase at 1.08 V, slow,
+       0 C, with 100 ns for each switch.
+     - int1_step at slow_1p08V_0C.
+   * - R7
+     - The second integrator's noise referred to the input is about 4.7 uV,
+       not 2 uV.
+     - minor
+     - The noise budget was corrected to 24 uV rms in total against the
+       30 uV stretch row.
+     - The model bench (noise_uv from .noise at each corner), not built yet
+       and listed in signoff/pending.
+   * - S1
+     - The only configuration is of kind models, which judges schematics.
+       Once int1 is drawn, an LVS mismatch or 2 fF of wiring across Cs1
+       (0.4 % of 0.5 pF) would leave int1_step and int1_loop passing on the
+       schematic, and the two rows the specification states as extracted
+       would be signed off without a layout.
+     - serious
+     - Drawn int1 gets a configuration of its own, of kind analog, in which
+       DRC, LVS and the extracted netlist are judged and the charge-transfer
+       and op-amp 1 phase-margin rows are run on the extraction. Until it
+       runs, both rows stay open in signoff/pending as rows of the extracted
+       layout, whatever the schematic gives.
+     - Not built yet: the layout of int1 and its configuration are listed in
+       signoff/pending.
