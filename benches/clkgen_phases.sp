@@ -109,24 +109,39 @@ while k < 5
   compose t1on values $&q1r $&q1br $&q1ar $&q1abr
   compose t1off values $&q1f $&q1bf $&q1af $&q1abf
   compose t2on values $&q2r $&q2br $&q2ar $&q2abr
-  let gap12 = vecmin(t2on) - vecmax(t1off)
-  let gap21 = vecmin(t1on) - vecmax(t2off)
-  let lead1a = q1f - q1af
-  let lead1b = q1bf - q1abf
-  let lead2a = q2f - q2af
-  let lead2b = q2bf - q2abf
-  let sd = qsr - q2f
-  let sl = q1f - qsf
-  compose cgap values $&gap $&gap12 $&gap21
-  compose cadv1 values $&adv1 $&lead1a $&lead1b
-  compose cadv2 values $&adv2 $&lead2a $&lead2b
-  compose csd values $&sdel $&sd
-  compose csl values $&slead $&sl
-  let gap = vecmin(cgap)
-  let adv1 = vecmin(cadv1)
-  let adv2 = vecmin(cadv2)
-  let sdel = vecmin(csd)
-  let slead = vecmin(csl)
+
+  * worst case over the cycles; every candidate here is positive in a
+  * working generator except the strobe delay
+  let cand = vector(5)
+  let cand[0] = vecmin(t2on) - vecmax(t1off)
+  let cand[1] = vecmin(t1on) - vecmax(t2off)
+  if cand[1] lt cand[0]
+    let cand[0] = cand[1]
+  end
+  if cand[0] lt gap
+    let gap = cand[0]
+  end
+  let cand[2] = q1f - q1af
+  if q1bf - q1abf lt cand[2]
+    let cand[2] = q1bf - q1abf
+  end
+  if cand[2] lt adv1
+    let adv1 = cand[2]
+  end
+  let cand[3] = q2f - q2af
+  if q2bf - q2abf lt cand[3]
+    let cand[3] = q2bf - q2abf
+  end
+  if cand[3] lt adv2
+    let adv2 = cand[3]
+  end
+  if qsr - q1r lt sdel
+    let sdel = qsr - q1r
+  end
+  let cand[4] = q1f - qsf
+  if cand[4] lt slead
+    let slead = cand[4]
+  end
   let k = k + 1
 end
 

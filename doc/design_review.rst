@@ -98,3 +98,22 @@ run that covers it.
        layout, whatever the schematic gives.
      - Not built yet: the layout of int1 and its configuration are listed in
        signoff/pending.
+   * - S2
+     - Found in the first whole-loop simulation, not by the review: with Ci
+       switched to inn only in phase 1 and to the summing node only in
+       phase 2, the op-amp had no feedback during the non-overlap gaps, and
+       both integrators jumped at every phase change.
+     - serious
+     - Ci is held on inn by hold = NOR(p2, pd) whenever phase 2 is off, so
+       the loop never opens; the switch stays open in power-down. This
+       changes the timing table of the plan for int1 and int2.
+     - loop_tt and wakeup (integrator peaks and the bit stream); int1_step
+       for the charge-transfer cost of the change.
+   * - S3
+     - Found in simulation: a strobe 80 ns after p1 sampled int2 during its
+       reconfiguration, and a strobe on the clock edge changed y while the
+       DAC selects (p2 and y) were still high.
+     - serious
+     - The strobe rises with p1, after p2 has fallen and int2 has settled
+       in its phase-1 loop, and falls with the clock.
+     - loop_tt and wakeup (wake_density at 0.2 V DC).

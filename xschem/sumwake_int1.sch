@@ -180,7 +180,7 @@ C {lab_pin.sym} -320 420 0 1 {name=l117 lab=avdd}
 T {shorts Ci1; only R C of a few clocks matters} -500 470 0 0 0.15 0.15 {}
 
 T {HOLD GATE} 1000 200 0 0 0.3 0.3 {}
-T {Ci stays on inn whenever phase 2 is off, gaps included, so the op-amp loop never opens between phases. hold = NOR(p2, pd) keeps the switch open in power-down.} 1000 230 0 0 0.15 0.15 {}
+T {hold = NOR(p2, p2a, pd). Ci leaves inn when p2a rises, ahead of p2, so C3 is never shorted, and returns only once both phases are low, so the op-amp loop stays closed through the gaps. pd keeps the switch open in power-down.} 1000 230 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 320 0 0 {name=MG1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 290 0 1 {name=lg1 lab=avdd}
 C {lab_pin.sym} 1020 320 0 0 {name=lg2 lab=pd}
@@ -190,7 +190,7 @@ T {NOR series PMOS, min L} 1100 300 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=MG2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 410 0 1 {name=lg5 lab=holdm}
 C {lab_pin.sym} 1020 440 0 0 {name=lg6 lab=p2}
-C {lab_pin.sym} 1060 470 0 1 {name=lg7 lab=hold}
+C {lab_pin.sym} 1060 470 0 1 {name=lg7 lab=holdn}
 C {lab_pin.sym} 1060 440 0 1 {name=lg8 lab=avdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=MG3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 410 0 1 {name=lg9 lab=hold}
@@ -218,3 +218,17 @@ C {sg13g2_pr/cap_cpara.sym} 1440 320 0 0 {name=CW9 model=cparasitic C=1f spicepr
 C {lab_pin.sym} 1440 290 0 0 {name=lg25 lab=holdm}
 C {lab_pin.sym} 1440 350 0 0 {name=lg26 lab=vss}
 T {stack node wiring} 1480 300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=MG7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 650 0 1 {name=lg27 lab=holdn}
+C {lab_pin.sym} 1020 680 0 0 {name=lg28 lab=p2a}
+C {lab_pin.sym} 1060 710 0 1 {name=lg29 lab=hold}
+C {lab_pin.sym} 1060 680 0 1 {name=lg30 lab=avdd}
+T {NOR third series PMOS} 1100 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 680 0 0 {name=MG8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 650 0 1 {name=lg31 lab=hold}
+C {lab_pin.sym} 1220 680 0 0 {name=lg32 lab=p2a}
+C {lab_pin.sym} 1260 710 0 1 {name=lg33 lab=vss}
+C {lab_pin.sym} 1260 680 0 1 {name=lg34 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1440 680 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1440 650 0 0 {name=lg35 lab=holdn}
+C {lab_pin.sym} 1440 710 0 0 {name=lg36 lab=vss}
