@@ -49,9 +49,9 @@ test: deps all
 	    signoff run $$config || exit 1; done
 
 # MAIN JOB
-LOOP_RUN := build/signoff/sumwake.sim.loop_tt/spec/loop_tt/typ_1p20V_27C
+LOOP_RUN := build/signoff/loop_record.sim.loop_tt/spec/loop_tt/typ_1p20V_27C
 loop: deps all
-	signoff sim signoff/sumwake.toml loop_tt --corner typ_1p20V_27C -j 1 | tee build/loop_tt.log
+	signoff sim signoff/record/loop_tt.toml loop_tt --corner typ_1p20V_27C -j 1 | tee build/loop_tt.log
 	@figure=$$(sed -n 's/.*sndr_db=\([-0-9.e+]*\).*/\1/p' build/loop_tt.log | head -n 1); \
 	test -n "$$figure" || { echo "loop_tt printed no sndr_db"; exit 1; }; \
 	mkdir -p doc/plots; \

@@ -38,6 +38,11 @@ xcmp avddc 0 inp inn strobe ycmp ybcmp sumwake_comp
 
 .save v(avdd) v(clk) v(run) v(p1) v(p1b) v(p1a) v(p1ab) v(p2) v(p2b) v(p2a) v(p2ab) v(strobe) i(vclk)
 
+* SOLVER
+* KLU in place of SPARSE: with SPARSE the idle SR latch of the comparator
+* jumped at unrelated clock edges or the run stopped with a too small step.
+.options klu
+
 .control
 set num_threads=1
 tran 10n 185u
@@ -48,6 +53,8 @@ let hi = 0.9*vsup
 let per = 15.625e-6
 
 * TIMING IN CYCLES 2 TO 4
+* strobe_delay is the strobe rise less the p1 rise, so it is negative when the
+* strobe leads p1.
 let gap = 1
 let adv1 = 1
 let adv2 = 1

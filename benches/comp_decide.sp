@@ -53,6 +53,11 @@ cd4 dnb 0 50f
 
 .save v(avddc) v(strobe) v(y) v(yb) v(inp) v(inn) i(vcmp)
 
+* SOLVER
+* KLU in place of SPARSE: with SPARSE the idle SR latch of the comparator
+* jumped at unrelated clock edges or the run stopped with a too small step.
+.options klu
+
 .control
 set num_threads=1
 tran 10n 140u

@@ -45,10 +45,13 @@ xint2 avdd vss v1 vrefp vrefn vcm v2 p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn d
 cstrobe strobe vss 10f
 cv2 v2 vss 5f
 
+* The run starts from zero node voltages (uic): with the integrators' inner
+* nodes held only by capacitors, the operating point failed for some
+* mismatch samples.
 .control
 set num_threads=1
 save v(v1) v(vcm)
-tran 20n 210.8u
+tran 20n 210.8u uic
 let per = 15.625u
 let tend = 13.49*per
 let t = 3.5*per - 0.3u

@@ -3,12 +3,15 @@ sumwake whole loop on transistors, 0.2 V sine at 218.75 Hz, sequencer RTL in d_c
 .include $ROOT/spice/sumwake_seq_rtl.spice
 
 * TOLERANCES
-* The settling after each phase edge costs about 350 time points a clock at
-* about 5 ms each. Time-step control is loosened (trtol, chgtol) and reltol
-* raised to 1e-3; a reltol of 3e-3 let Newton accept states in which the
-* comparator never regenerated. cshunt puts 0.1 fF on every node, because
-* nodes that carry only junction charge stopped the run at phase edges.
-.option reltol=1e-3 vntol=1e-6 abstol=1e-12 trtol=50 chgtol=1e-13 cshunt=1e-16
+* The settling after each phase edge costs several hundred time points a
+* clock at 5 to 10 ms each. Time-step control is loosened (trtol, chgtol)
+* while reltol stays at 1e-4: at 1e-3 Newton accepted states in which the
+* comparator never regenerated and the delay chain jumped, and the run then
+* stopped. cshunt puts 0.1 fF on every node, because nodes that carry only
+* junction charge stopped the run at phase edges. KLU replaces the default
+* sparse solver, under which the comparator's idle latch flipped at
+* unrelated clock edges.
+.option trtol=50 chgtol=1e-13 cshunt=1e-16 klu
 
 .param period=15.625u
 .param release=23.3u

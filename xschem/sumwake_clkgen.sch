@@ -151,7 +151,7 @@ C {lab_pin.sym} 20 -530 0 1 {name=l81 lab=avdd}
 C {lab_pin.sym} -20 -500 0 0 {name=l82 lab=a1[3:1],x1}
 C {lab_pin.sym} 20 -470 0 1 {name=l83 lab=a1[4:1]}
 C {lab_pin.sym} 20 -500 0 1 {name=l84 lab=avdd}
-T {L 6u: 35-50 ns a stage with CD1, low crowbar; W 0.6u matches the NMOS} 60 -540 0 0 0.15 0.15 {}
+T {L 6u: 34 to 52 ns a stage with CD1, low crowbar; W 0.6u matches the NMOS} 60 -540 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -360 0 0 {name=MD1N[3:0] l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -390 0 1 {name=l85 lab=a1[4:1]}
 C {lab_pin.sym} -20 -360 0 0 {name=l86 lab=a1[3:1],x1}

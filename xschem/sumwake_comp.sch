@@ -187,7 +187,17 @@ C {lab_pin.sym} 200 410 0 0 {name=l88 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 340 380 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 340 350 0 0 {name=l89 lab=sb}
 C {lab_pin.sym} 340 410 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 380 0 0 {name=CW4[7:0] model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 480 350 0 0 {name=l230 lab=outa,outb,ra,rb,q,qb,qp,qbp}
+C {sg13g2_pr/cap_cpara.sym} 480 380 0 0 {name=CW4[5:0] model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 480 350 0 0 {name=l230 lab=outa,outb,ra,rb,qp,qbp}
 C {lab_pin.sym} 480 410 0 0 {name=l231 lab=vss}
 T {1 fF on the latch and SR nodes: the series PMOS nodes of the NOR pair float half the time} 520 370 0 0 0.15 0.15 {}
+T {SR HOLD CAPACITORS} 760 140 0 0 0.3 0.3 {}
+T {About 20 fF on q and qb. Without them ngspice let the idle latch jump to mid-supply in a single time step at unrelated clock edges and sometimes flip, which a real latch cannot do.} 760 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 780 280 0 0 {name=CQ1 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 780 250 0 0 {name=l232 lab=q}
+C {lab_pin.sym} 780 310 0 0 {name=l233 lab=vss}
+T {3.6 x 3.6 um: 20 fF, costs 1 ns in the SR latch} 800 260 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 980 280 0 0 {name=CQ2 model=cap_cmim w=3.6e-6 l=3.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 980 250 0 0 {name=l234 lab=qb}
+C {lab_pin.sym} 980 310 0 0 {name=l235 lab=vss}
+T {matches CQ1} 1000 260 0 0 0.15 0.15 {}
