@@ -35,6 +35,11 @@ xdut avdd dvdd 0 vin vcm vrefp vrefn clk pd wake_2 wake_1 wake_0 y ready sumwake
 cy y 0 50f
 cready ready 0 50f
 
+* The operating point can leave the comparator's SR latch at its balance
+* point (q = qb near mid-supply), where its gates draw crowbar current that
+* no settled latch draws. The latch is started in one of its two states.
+.ic v(xdut.xanalog.xcomp.q)=0 v(xdut.xanalog.xcomp.qb)={vdd}
+
 * Idle currents are read from a transient, after the latches and the floating
 * integrator nodes have settled, and averaged over whole clock periods.
 .control

@@ -24,11 +24,55 @@ gives the noise transfer function (1 - 1/z)^2.
 ## Results
 
 Every figure below is from the schematic (transistor level, with junction
-areas and estimated wire loads) unless the row says otherwise. "run" names
-the bench and corner that made it: `signoff sim signoff/sumwake.toml BENCH
---corner CORNER`.
+areas and estimated wire loads) unless the row says otherwise, and names the
+bench that made it. One bench at one corner is rerun with `signoff sim
+signoff/sumwake.toml BENCH --corner CORNER`.
 
-RESULTS_TABLE
+The rows of the specification, from the CI configuration run on a clean
+clone (`signoff run signoff/sumwake.toml`) unless the last column says
+otherwise. Corners are typ_1p20V_27C, slow_1p08V_0C (wcs passives) and
+fast_1p32V_70C (bcs passives).
+
+| Row | Limit | typical | slow | fast | Source and run |
+|---|---|---|---|---|---|
+| int1 charge-transfer error | < 0.2 % | 0.158 % | 0.174 % | 0.196 % | schematic, int1_step; the row is stated on the extracted layout, which is not drawn yet |
+| op-amp 1 phase margin, worse phase | > 60 deg | 77.7 | 79.7 | 75.1 | schematic, int1_loop |
+| op-amp 2 phase margin, worse phase | > 60 deg | 87.0 | 87.9 | 86.1 | schematic, int2_loop |
+| int1 offset, mean -/+ 3 sigma, 30 samples | within 2 mV | -0.26 to 0.43 mV | 0.00 to 0.22 mV | -0.96 to -0.23 mV | schematic, int1_offset |
+| bias start-up, release and supply ramp | < 10 us | 0.16 us | 0.18 us | 0.15 us | schematic, bias_start |
+| READY after release, wake = 7 | <= 16 clocks | 10 | 10 | 10 | schematic, wakeup |
+| ones-density, 256 cycles after READY, 0.2 V DC | 0.74 to 0.76 | 0.746 | 0.750 | 0.746 | schematic, wakeup |
+| active power, both supplies | < 40 uW | 14.0 uW | 9.2 uW | 22.0 uW | schematic, wakeup (the row is judged at typical) |
+| power-down current, analog supply, 70 C | < 0.5 uA | 0.040 uA | 0.013 uA | 0.157 uA | schematic, powerdown (`signoff sim` at every corner after the latch start-up fix; the CI run before it read 4.26 uA at slow) |
+| SNDR on transistors, 0.2 V sine | >= 62 dB | not measured | | | loop_tt needs about three hours of one core; listed in signoff/pending |
+| density against the model, SNDR on the model, noise | | not built | | | listed in signoff/pending |
+
+Block figures held by the project's own rows, same run:
+
+| Figure | typical | slow | fast | Bench |
+|---|---|---|---|---|
+| non-overlap gap | 78 ns | 104 ns | 68 ns | clkgen_phases |
+| p1a and p2a ahead of p1 and p2 | 88 ns | 117 ns | 74 ns | clkgen_phases |
+| comparator delay at 1 mV | 2.2 ns | 4.3 ns | 1.5 ns | comp_decide |
+| op-amp 1 open-loop gain | 60.5 dB | | 60.2 dB (worst) | opamp_open |
+| ib1 | 1.00 uA | 0.74 uA | 1.40 uA | bias_start |
+| READY on the sequencer's cells (transistors) | 10 clocks | | | seq_cells |
+
+The wakeup bench also prints the integrators' largest excursion from vcm over
+the 256 cycles, transients at the phase edges included: v1 391, 367 and
+351 mV and v2 204, 183 and 222 mV at typical, slow and fast.
+
+The wakeup and loop_tt decks run the sequencer's RTL through ngspice's
+d_cosim (Icarus) behind the kit's buffer cells, because its standard cells on
+transistors stopped the long runs; the cells themselves are run on
+transistors by seq_cells. Active power therefore counts the analog blocks
+and the sequencer's output buffers, not its flip-flops.
+
+Run times on one core: wakeup took 24 minutes at typical (278 clocks, about
+5 s a clock with the settling at every phase edge), int1_offset about
+2 minutes a sample, and the whole CI run 38 minutes on 8 cores. The 2048-sample
+loop_tt record would take about three hours at that rate, so it is not run
+in CI; `make loop` runs it with a limit of four hours.
 
 The open rows and the parts not built yet are listed in `signoff/pending`,
 which the CI run prints.
@@ -55,7 +99,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
 Set-up and the main job (the typical whole-loop record on transistors, which
-prints the SNDR and writes `doc/plots/loop_tt_spectrum.png`):
+prints the SNDR and writes `doc/plots/loop_tt_spectrum.png`; at the current
+simulation speed it takes about three hours):
 
     make loop
 

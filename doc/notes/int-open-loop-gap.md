@@ -17,14 +17,15 @@ as a jump when the loop closed again.
 
 ## Fix
 
-The switch from Ci to inn is now driven by hold = NOR(p2, pd) and its
-inverse, inside each integrator. Ci stays on inn whenever phase 2 is off,
-gaps included, and leaves it only while p2 is high, so the op-amp loop never
-opens; pd keeps the switch open in power-down. In the same run the outputs
-then held to within 1 mV through phase 1 (run lt5 of the whole loop at
-typical, 1.5 ms).
+The switch from Ci to inn is now driven by hold = NOR(p2, p2a, pd) and its
+inverse, inside each integrator. Ci leaves inn when p2a rises, ahead of p2,
+and returns once both are low, so the op-amp loop stays closed through the
+gaps and C3 is never shorted across inn and the summing node; pd keeps the
+switch open in power-down. With it the integrator outputs hold to within a
+millivolt through phase 1, and the wakeup bench gives the expected density
+at every corner.
 
-The short overlap at the start of phase 2, when the hold gate follows p2 by
-one gate delay, shorts part of C3's stored error, and int1_step's
-charge-transfer error rose from 0.13 % to 0.31 % at typical. That row is open
-in signoff/pending.
+A first version driven by NOR(p2, pd) alone overlapped the two switches by
+one gate delay at the start of phase 2, which shorted part of C3's stored
+error; int1_step's charge-transfer error rose from 0.13 % to 0.31 % at
+typical. With p2a in the gate it reads 0.158 % (int1_step, typical).
