@@ -7,41 +7,41 @@ sumwake int2 op-amp loop gain in both phase states
 
 * INTEGRATOR WITHOUT ITS OP-AMP
 .subckt int2_network avdd vss vin vrefp vrefn vcm out inn x p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb
-XC1[1] b a cap_cmim w=8.11e-6 l=8.11e-6 m=1
-XC1[0] b a cap_cmim w=8.11e-6 l=8.11e-6 m=1
-XC8 b d cap_cmim w=8.11e-6 l=8.11e-6 m=1
-XC2[3] ci out cap_cmim w=8.11e-6 l=8.11e-6 m=1
-XC2[2] ci out cap_cmim w=8.11e-6 l=8.11e-6 m=1
-XC2[1] ci out cap_cmim w=8.11e-6 l=8.11e-6 m=1
-XC2[0] ci out cap_cmim w=8.11e-6 l=8.11e-6 m=1
-XC3[1] inn x cap_cmim w=8.11e-6 l=8.11e-6 m=1
-XC3[0] inn x cap_cmim w=8.11e-6 l=8.11e-6 m=1
+XC1[1] b a cap_cmim w=8.11e-6 l=8.11e-6
+XC1[0] b a cap_cmim w=8.11e-6 l=8.11e-6
+XC8 b d cap_cmim w=8.11e-6 l=8.11e-6
+XC2[3] ci out cap_cmim w=8.11e-6 l=8.11e-6
+XC2[2] ci out cap_cmim w=8.11e-6 l=8.11e-6
+XC2[1] ci out cap_cmim w=8.11e-6 l=8.11e-6
+XC2[0] ci out cap_cmim w=8.11e-6 l=8.11e-6
+XC3[1] inn x cap_cmim w=8.11e-6 l=8.11e-6
+XC3[0] inn x cap_cmim w=8.11e-6 l=8.11e-6
 XC4 x vss cparasitic C=3f
 XC5 inn vss cparasitic C=3f
 XC6 out vss cparasitic C=5f
 XC7 ci vss cparasitic C=2f
-XM1 vin p1 a vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XM2 a p1b vin avdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1
-XM3 vcm p2 a vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XM4 a p2b vcm avdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1
-XM5 vcm p1 d vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XM6 d p1b vcm avdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1
-XM25 vrefp dp d vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XM26 d dpb vrefp avdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1
-XM27 vrefn dn d vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XM28 d dnb vrefn avdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1
-XM7 b p1a vcm vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XM8 vcm p1ab b avdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1
-XM9 b p2a x vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XM10 x p2ab b avdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1
-XM11 x p1a vcm vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XM12 vcm p1ab x avdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1
-XM13 ci p2b inn vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
-XM14 inn p2 ci avdd sg13_lv_pmos w=1u l=0.3u ng=1 m=1
-XM15 ci p2 x vss sg13_lv_nmos w=1u l=0.3u ng=1 m=1
-XM16 x p2b ci avdd sg13_lv_pmos w=1u l=0.3u ng=1 m=1
-XM23 ci rst out vss sg13_lv_nmos w=0.5u l=0.3u ng=1 m=1
-XM24 out rstb ci avdd sg13_lv_pmos w=0.5u l=0.3u ng=1 m=1
+XM1 vin p1 a vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XM2 a p1b vin avdd sg13_lv_pmos w=0.5u l=0.3u ng=1
+XM3 vcm p2 a vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XM4 a p2b vcm avdd sg13_lv_pmos w=0.5u l=0.3u ng=1
+XM5 vcm p1 d vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XM6 d p1b vcm avdd sg13_lv_pmos w=0.5u l=0.3u ng=1
+XM25 vrefp dp d vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XM26 d dpb vrefp avdd sg13_lv_pmos w=0.5u l=0.3u ng=1
+XM27 vrefn dn d vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XM28 d dnb vrefn avdd sg13_lv_pmos w=0.5u l=0.3u ng=1
+XM7 b p1a vcm vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XM8 vcm p1ab b avdd sg13_lv_pmos w=0.5u l=0.3u ng=1
+XM9 b p2a x vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XM10 x p2ab b avdd sg13_lv_pmos w=0.5u l=0.3u ng=1
+XM11 x p1a vcm vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XM12 vcm p1ab x avdd sg13_lv_pmos w=0.5u l=0.3u ng=1
+XM13 ci p2b inn vss sg13_lv_nmos w=1u l=0.3u ng=1
+XM14 inn p2 ci avdd sg13_lv_pmos w=1u l=0.3u ng=1
+XM15 ci p2 x vss sg13_lv_nmos w=1u l=0.3u ng=1
+XM16 x p2b ci avdd sg13_lv_pmos w=1u l=0.3u ng=1
+XM23 ci rst out vss sg13_lv_nmos w=0.5u l=0.3u ng=1
+XM24 out rstb ci avdd sg13_lv_pmos w=0.5u l=0.3u ng=1
 .ends
 
 * SUPPLIES AND REFERENCES

@@ -14,7 +14,7 @@ rcm cmsrc vcm 1k
 * BIAS, ib2 INTO A COPY OF THE OP-AMP INPUT DIODE
 xbias avddb vss pd ib1 ib2 sumwake_bias
 vprobe ib1 ibias 0
-xdiode ib2 ib2 vss vss sg13_lv_nmos w=16u l=8u ng=4 m=1
+xdiode ib2 ib2 vss vss sg13_lv_nmos w=16u l=8u ng=4
 
 * OP-AMP, LOOP CLOSED FOR DC ONLY
 xamp avdd vss vcm inn out ibias pd sumwake_opamp
