@@ -25,9 +25,16 @@ Each change below was run on a copy of the failing deck, at typical.
 ## Status
 
 Open. The decks now run at reltol 1e-4 with trtol 50, chgtol 1e-13, cshunt
-and KLU. At about 730 time points a clock and 5 to 10 ms a point, the
-2048-sample loop_tt record needs about two hours of one core, more than CI
-allows, so loop_sndr_transistors is listed in signoff/pending. The next
-steps are a clock generator with fewer and faster delay stages (its delay
-chain sets most of the time points at each edge) and a reduced test case
-of the stop for the simulator's maintainers.
+and KLU, and wakeup runs through at every corner. At about 5 s a clock
+(wakeup, 278 clocks in 24 minutes at typical), the 2048-sample loop_tt
+record needs about three hours of one core, more than CI allows, so
+loop_sndr_transistors is listed in signoff/pending.
+
+A diagnostic copy of the wakeup deck, kept outside the repository, replaced
+the clock generator by pulse sources with the same phase timing. Over the
+first 0.5 ms at typical it took 14,118 time points and 44 s, against 29,003
+points and 142 s with the clock generator on transistors. The clock
+generator's RC delay chain therefore sets about half of the time points and
+two thirds of the run time. A clock generator with fewer and faster delay
+stages is the next step, with a reduced test case of the stop for the
+simulator's maintainers.
