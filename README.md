@@ -43,7 +43,7 @@ fast_1p32V_70C (bcs passives).
 | READY after release, wake = 7 | <= 16 clocks | 10 | 10 | 10 | schematic, wakeup |
 | ones-density, 256 cycles after READY, 0.2 V DC | 0.74 to 0.76 | 0.746 | 0.750 | 0.746 | schematic, wakeup |
 | active power, both supplies | < 40 uW | 14.0 uW | 9.2 uW | 22.0 uW | schematic, wakeup (the row is judged at typical) |
-| power-down current, analog supply, 70 C | < 0.5 uA | 0.040 uA | 0.013 uA | 0.157 uA | schematic, powerdown (`signoff sim` at every corner after the latch start-up fix; the CI run before it read 4.26 uA at slow) |
+| power-down current, analog supply, 70 C | < 0.5 uA | 0.040 uA | 0.013 uA | 0.157 uA | schematic, powerdown |
 | SNDR on transistors, 0.2 V sine | >= 62 dB | not measured | | | loop_tt needs about three hours of one core; listed in signoff/pending |
 | density against the model, SNDR on the model, noise | | not built | | | listed in signoff/pending |
 
@@ -69,10 +69,11 @@ transistors by seq_cells. Active power therefore counts the analog blocks
 and the sequencer's output buffers, not its flip-flops.
 
 Run times on one core: wakeup took 24 minutes at typical (278 clocks, about
-5 s a clock with the settling at every phase edge), int1_offset about
-2 minutes a sample, and the whole CI run 38 minutes on 8 cores. The 2048-sample
-loop_tt record would take about three hours at that rate, so it is not run
-in CI; `make loop` runs it with a limit of four hours.
+5 s a clock with the settling at every phase edge) and int1_offset about
+2 minutes a sample. The whole CI run took 39 minutes on 8 cores, over the 30
+minutes aimed at. The 2048-sample loop_tt record would take about three hours
+at that rate, so it is not run in CI; `make loop` runs it with a limit of
+four hours.
 
 The open rows and the parts not built yet are listed in `signoff/pending`,
 which the CI run prints.
