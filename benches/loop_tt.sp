@@ -43,11 +43,11 @@ cready ready 0 50f
 
 * RECORD
 * Release, 10 clocks to ready, 64 settling cycles and 2048 samples: 2125
-* periods with margin, 33.23 ms. Only y, clk and ready are written; the
-* integrator peaks are measured here over the sampled window.
+* periods with margin, 33.23 ms. The integrator peaks, edge spikes included,
+* are measured here over the sampled window.
 .control
 set num_threads=1
-save v(clk) v(ready) v(y) v(vcm) v(xanalog.v1) v(xanalog.v2)
+save v(clk) v(ready) v(y) v(vcm) v(xanalog.v1) v(xanalog.v2) v(xanalog.strobe)
 tran 50n 33.23m 0 500n
 meas tran tready when v(ready)=0.6 rise=1
 let from = tready + 64 * 15.625u
@@ -63,7 +63,8 @@ let low2 = abs(v2min - middle)
 let v1_peak_mv = 500 * (high1 + low1 + abs(high1 - low1))
 let v2_peak_mv = 500 * (high2 + low2 + abs(high2 - low2))
 print v1_peak_mv v2_peak_mv
+rusage all
 set wr_singlescale
-wrdata loop.dat v(clk) v(ready) v(y)
+wrdata loop.dat v(clk) v(ready) v(y) v(xanalog.strobe) v(xanalog.v1) v(xanalog.v2) v(vcm)
 .endc
 .end

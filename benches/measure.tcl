@@ -4,7 +4,8 @@ package provide sumwake::measure 1.0
 namespace eval ::sumwake::measure {
     namespace export read_table column edges sample_at bits density count_edges \
         average peak_excursion fft hann sndr power_spectrum load_vectors \
-        run_setting report bits_after wakeup_figures loop_sndr run_folder
+        run_setting report bits_after wakeup_figures loop_sndr run_folder \
+        decision_counts phase_end_peak mode_figures first_after
 }
 
 # TABLE INPUT
@@ -405,6 +406,171 @@ proc ::sumwake::measure::loop_sndr {vectors vdd period settle count signalBin os
     lassign [bits_after $vectors $start $count $vdd] bits falls
     set samples [lmap bit $bits {expr {2.0 * $bit - 1.0}}]
     return [list [sndr $samples $signalBin $osr] $samples]
+}
+
+# DECISIONS AND SWING
+
+# Decisions judged against v2 - vcm at each strobe rise in [from, to]: y one
+# microsecond later must lie within 10 % of a rail (else undecided), and on
+# the rail that the sign of v2 - vcm gives (else wrong). Where |v2 - vcm| is
+# below deadband the sign is not judged, only counted as near.
+proc ::sumwake::measure::decision_counts {vectors vdd from to deadband} {
+    set times [dict get $vectors time]
+    set instants {}
+    foreach edge [edges $times [dict get $vectors strobe] [expr {$vdd / 2}] rise] {
+        if {$edge >= $from && $edge <= $to && $edge + 1e-6 <= [lindex $times end]} {
+            lappend instants $edge
+        }
+    }
+    if {[llength $instants] == 0} {
+        error "measure: no strobe between $from and $to s"
+    }
+    set later [lmap instant $instants {expr {$instant + 1e-6}}]
+    set levels [sample_at $times [dict get $vectors y] $later]
+    set inputs [sample_at $times [dict get $vectors v2] $instants]
+    set middles [sample_at $times [dict get $vectors vcm] $instants]
+    set counts [dict create strobes [llength $instants] undecided 0 wrong 0 near 0]
+    foreach level $levels input $inputs middle $middles {
+        if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
+            dict incr counts undecided
+            continue
+        }
+        set difference [expr {$input - $middle}]
+        if {abs($difference) < $deadband} {
+            dict incr counts near
+        } elseif {($level > $vdd / 2) != ($difference > 0)} {
+            dict incr counts wrong
+        }
+    }
+    return $counts
+}
+
+# Largest distance from reference of a waveform sampled lead seconds before
+# every clock edge in [from, to], that is at the end of each phase, where the
+# integrators have settled.
+proc ::sumwake::measure::phase_end_peak {vectors name reference from to vdd lead} {
+    set times [dict get $vectors time]
+    set clock [dict get $vectors clk]
+    set instants {}
+    foreach edge [lsort -real [concat [edges $times $clock [expr {$vdd / 2}] rise] \
+            [edges $times $clock [expr {$vdd / 2}] fall]]] {
+        set instant [expr {$edge - $lead}]
+        if {$instant >= $from && $instant <= $to} {
+            lappend instants $instant
+        }
+    }
+    if {[llength $instants] == 0} {
+        error "measure: no clock edge between $from and $to s"
+    }
+    return [peak_excursion [sample_at $times [dict get $vectors $name] $instants] $reference]
+}
+
+# MODE CHANGES
+
+# Figures of a record with several power-down pulses. For every rise of pd:
+# the delay until ready has fallen, and until every switch control in on has
+# fallen below 10 % of vdd and every one in off has risen above 90 %, and
+# stays so while pd is high. For every release: the clock edges until the
+# reset closes, until it opens and until ready rises.
+proc ::sumwake::measure::mode_figures {vectors vdd dvdd period on off} {
+    set times [dict get $vectors time]
+    set pdRises [edges $times [dict get $vectors pd] [expr {$dvdd / 2}] rise]
+    set releases [edges $times [dict get $vectors pd] [expr {$dvdd / 2}] fall]
+    if {[llength $releases] == 0} {
+        error "measure: pd never falls"
+    }
+    set clockRises [edges $times [dict get $vectors clk] [expr {$vdd / 2}] rise]
+    set readyRises [edges $times [dict get $vectors ready] [expr {$dvdd / 2}] rise]
+    set readyFalls [edges $times [dict get $vectors ready] [expr {$dvdd / 2}] fall]
+    set resetRises [edges $times [dict get $vectors rst] [expr {$vdd / 2}] rise]
+    set resetFalls [edges $times [dict get $vectors rst] [expr {$vdd / 2}] fall]
+    set guard [expr {$period / 8}]
+
+    set readyDelay 0.0
+    set openDelay 0.0
+    foreach rise $pdRises {
+        set end [lindex $times end]
+        foreach fall $releases {
+            if {$fall > $rise} {
+                set end $fall
+                break
+            }
+        }
+        set readyAtRise [lindex [sample_at $times [dict get $vectors ready] [list $rise]] 0]
+        if {$readyAtRise > $dvdd / 2} {
+            set fall [first_after $readyFalls $rise]
+            if {$fall eq "" || $fall > $end} {
+                error "measure: ready does not fall while pd is high from $rise s"
+            }
+            set readyDelay [expr {max($readyDelay, $fall - $rise)}]
+        }
+        # the first sample after the last one with a switch on
+        set openAt $rise
+        set index -1
+        foreach time $times {
+            incr index
+            if {$time < $rise} continue
+            if {$time > $end} break
+            set closed 1
+            foreach name $on {
+                if {[lindex [dict get $vectors $name] $index] > 0.1 * $vdd} {
+                    set closed 0
+                }
+            }
+            foreach name $off {
+                if {[lindex [dict get $vectors $name] $index] < 0.9 * $vdd} {
+                    set closed 0
+                }
+            }
+            if {!$closed} {
+                set openAt [lindex $times [expr {$index + 1}]]
+            }
+        }
+        if {$openAt eq "" || $openAt >= $end} {
+            error "measure: a switch is still on when pd falls at $end s"
+        }
+        set openDelay [expr {max($openDelay, $openAt - $rise)}]
+    }
+
+    set figures [dict create releases [llength $releases] pd_ready_ns [expr {$readyDelay * 1e9}] \
+        pd_open_ns [expr {$openDelay * 1e9}]]
+    foreach name {ready_edges reset_edges reset_clocks} {
+        dict set figures ${name}_min {}
+        dict set figures ${name}_max {}
+    }
+    foreach release $releases {
+        set counts [dict create]
+        foreach {name candidates} [list reset_close $resetRises reset_open $resetFalls ready $readyRises] {
+            set event [first_after $candidates $release]
+            if {$event eq ""} {
+                error "measure: no $name after the release at $release s"
+            }
+            dict set counts $name [count_edges $clockRises $release $event $guard]
+        }
+        set values [dict create ready_edges [dict get $counts ready] \
+            reset_edges [dict get $counts reset_open] \
+            reset_clocks [expr {[dict get $counts reset_open] - [dict get $counts reset_close]}]]
+        dict for {name value} $values {
+            set low [dict get $figures ${name}_min]
+            set high [dict get $figures ${name}_max]
+            if {$low eq "" || $value < $low} {
+                dict set figures ${name}_min $value
+            }
+            if {$high eq "" || $value > $high} {
+                dict set figures ${name}_max $value
+            }
+        }
+    }
+    return $figures
+}
+
+proc ::sumwake::measure::first_after {instants after} {
+    foreach instant $instants {
+        if {$instant > $after} {
+            return $instant
+        }
+    }
+    return {}
 }
 
 proc ::sumwake::measure::run_folder {} {

@@ -3,7 +3,26 @@ namespace import ::sumwake::measure::*
 
 set vdd [run_setting SIGNOFF_VDD]
 set dvdd [run_setting SIGNOFF_DVDD]
-set vectors [load_vectors [file join [run_folder] wakeup.dat] {clk pd ready y v1 v2 iavdd idvdd}]
-dict for {name value} [wakeup_figures $vectors $vdd $dvdd 15.625e-6 256] {
+set period 15.625e-6
+set cycles 256
+set vectors [load_vectors [file join [run_folder] wakeup.dat] {clk pd ready y v1 v2 iavdd idvdd strobe vcm}]
+set figures [wakeup_figures $vectors $vdd $dvdd $period $cycles]
+dict for {name value} $figures {
     report $name $value
+}
+
+# SETTLED SWING AND DECISIONS
+# Over the same cycles after ready. The swing budget holds the outputs at the
+# end of each phase; the peaks above include the spikes at the phase edges.
+# A decision within 1 mV of vcm is not judged, because comp_decide resolves
+# 1 mV.
+set times [dict get $vectors time]
+set release [lindex [edges $times [dict get $vectors pd] [expr {$dvdd / 2}] fall] 0]
+set ready [first_after [edges $times [dict get $vectors ready] [expr {$dvdd / 2}] rise] $release]
+set end [expr {$ready + $cycles * $period}]
+foreach name {v1 v2} {
+    report ${name}_settled_mv [expr {1e3 * [phase_end_peak $vectors $name [expr {$vdd / 2}] $ready $end $vdd 20e-9]}]
+}
+dict for {name value} [decision_counts $vectors $vdd $ready $end 1e-3] {
+    report decisions_$name $value
 }

@@ -47,9 +47,11 @@ cready ready 0 50f
 
 .control
 set num_threads=1
-save v(clk) v(pd) v(ready) v(y) v(xanalog.v1) v(xanalog.v2) i(vavdd) i(vdvdd)
+save v(clk) v(pd) v(ready) v(y) v(xanalog.v1) v(xanalog.v2) i(vavdd) i(vdvdd) v(xanalog.strobe) v(vcm)
 tran 20n 4.35m 0 500n
+rusage all
 set wr_singlescale
 wrdata wakeup.dat v(clk) v(pd) v(ready) v(y) v(xanalog.v1) v(xanalog.v2) i(vavdd) i(vdvdd)
++ v(xanalog.strobe) v(vcm)
 .endc
 .end
