@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq deps test loop clean
+.PHONY: all netlists seq deps test loop loop-inputs clean
 
 all: netlists seq
 
@@ -56,6 +56,12 @@ loop: deps all
 	test -n "$$figure" || { echo "loop_tt printed no sndr_db"; exit 1; }; \
 	mkdir -p doc/plots; \
 	tclsh benches/plot_spectrum.tcl $(LOOP_RUN)/bits.txt doc/plots/loop_tt_spectrum.png $$figure
+
+# WHOLE LOOP AT MORE INPUTS
+# Four inputs at typical and slow, 400 clocks each, outside CI.
+loop-inputs: deps all
+	signoff sim signoff/record/loop_inputs.toml loop_inputs --corner typ_1p20V_27C,slow_1p08V_0C \
+	    --at case=1,2,3,4 -j 8 | tee build/loop_inputs.log
 
 clean:
 	rm -rf build
