@@ -29,9 +29,10 @@ run that covers it.
        on the sequencer's run output, which rises with the integrator reset on
        the second edge after release. Only the bias takes the raw pin. ready
        comes at most wake + 3 periods after release.
-     - wakeup (normal release); seq_cells and seq_cosim (pd raised mid-run,
-       8 us pd pulse, clock stopped during pd). The wake_modes bench on the
-       whole macro is not built yet and is listed in signoff/pending.
+     - wakeup (normal release); wake_modes on the whole macro at every
+       corner (pd raised mid-conversion, an 8 us pd pulse, pd with the clock
+       stopped, wake = 5); seq_cells and seq_cosim (the same sequences on the
+       sequencer alone).
    * - R2
      - loop_tt with the sequencer's standard cells on transistors, about
        4,200 clocks, was estimated at 30 to 100 minutes on one core.
@@ -117,3 +118,41 @@ run that covers it.
      - The strobe rises with p1, after p2 has fallen and int2 has settled
        in its phase-1 loop, and falls with the clock.
      - loop_tt and wakeup (wake_density at 0.2 V DC).
+   * - R8
+     - The wakeup deck costs about 4 s of CPU a clock at typical, most of its
+       time points at the taps of the clock generator's RC delay chains, so
+       the 2048-sample loop_tt record cannot run in CI.
+     - serious
+     - Open. A clock generator from a few fast gate delays was tried once;
+       it raised the charge-transfer error at fast and the whole-loop run
+       still stopped on the solver (doc/notes, clock generator from gate
+       delays).
+     - loop_sndr_transistors, listed in signoff/pending.
+   * - R8b
+     - The ones-density over 256 cycles cannot show a few wrong decisions,
+       because the loop corrects them.
+     - minor
+     - wakeup and loop_tt count strobes after which y is more than 10 % from
+       a rail 1 us later, and decisions against the sign of v2 - vcm more
+       than 10 mV from vcm (the comparator's in-loop offset is about +7 mV).
+     - wakeup at every corner (project rows wake_undecided and wake_wrong).
+   * - R10
+     - sumwake_comp is a StrongARM-type latch, not the Lewis-Gray comparator
+       of the specification.
+     - minor
+     - Open, listed in signoff/pending.
+     - comp_decide at every corner.
+   * - R12
+     - The integrator peaks printed by wakeup include the spikes at the
+       phase edges.
+     - minor
+     - wakeup and loop_tt also print the peaks at the end of each phase
+       (v1_settled_mv, v2_settled_mv), which the 0.30 V swing budget holds.
+     - wakeup at every corner.
+   * - R17
+     - Whole-loop runs at other inputs stopped with 'timestep too small'
+       after 107 to 335 clocks.
+     - serious
+     - Open. `make loop-inputs` runs the whole loop for 400 clocks at four
+       more inputs at typical and slow, outside CI.
+     - make loop-inputs, not yet run to its end.
