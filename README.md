@@ -45,6 +45,10 @@ fast_1p32V_70C (bcs passives).
 | active power, both supplies | < 40 uW | 14.0 uW | 9.2 uW | 22.0 uW | schematic, wakeup (the row is judged at typical) |
 | power-down current, analog supply, 70 C | < 0.5 uA | 0.040 uA | 0.013 uA | 0.157 uA | schematic, powerdown |
 | SNDR on transistors, 0.2 V sine | >= 62 dB | not measured | | | loop_tt needs about three hours of one core; listed in signoff/pending |
+| ready after each of four releases (pd mid-conversion, 8 us pulse, clock stopped), wake = 5 | 8 clocks | 8 | 8 | 8 | schematic, wake_modes (project row) |
+| reset after each release, wake = 5 | 6 clocks | 6 | 6 | 6 | schematic, wake_modes (project row) |
+| pd to ready low | < 50 ns | 2.9 ns | 3.2 ns | 2.8 ns | schematic, wake_modes (project row) |
+| pd to every switch open | < 500 ns | 170 ns | 225 ns | 147 ns | schematic, wake_modes (project row) |
 | density against the model, SNDR on the model, noise | | not built | | | listed in signoff/pending |
 
 Block figures held by the project's own rows, same run:
@@ -60,7 +64,17 @@ Block figures held by the project's own rows, same run:
 
 The wakeup bench also prints the integrators' largest excursion from vcm over
 the 256 cycles, transients at the phase edges included: v1 391, 367 and
-351 mV and v2 204, 183 and 222 mV at typical, slow and fast.
+351 mV and v2 204, 183 and 222 mV at typical, slow and fast. The 0.30 V swing
+budget holds the outputs at the end of each phase, which it prints beside
+them: v1 249, 236 and 272 mV and v2 178, 159 and 205 mV at typical, slow and
+fast.
+
+wakeup also counts the comparator's decisions over the same cycles: strobes
+after which y is more than 10 % from a rail 1 us later, and decisions against
+the sign of v2 - vcm where v2 is more than 10 mV from vcm. Both counts are 0
+at every corner (project rows wake_undecided and wake_wrong). The dead band
+of 10 mV leaves out the comparator's offset in the loop, about +7 mV at typical, which the loop
+shapes away (design note "Decisions against the sign of v2 in the whole loop").
 
 The wakeup and loop_tt decks run the sequencer's RTL through ngspice's
 d_cosim (Icarus) behind the kit's buffer cells, because its standard cells on
@@ -68,12 +82,21 @@ transistors stopped the long runs; the cells themselves are run on
 transistors by seq_cells. Active power therefore counts the analog blocks
 and the sequencer's output buffers, not its flip-flops.
 
-Run times on one core: wakeup took 24 minutes at typical (278 clocks, about
-5 s a clock with the settling at every phase edge) and int1_offset about
-2 minutes a sample. The whole CI run took 39 minutes on 8 cores, over the 30
-minutes aimed at. The 2048-sample loop_tt record would take about three hours
-at that rate, so it is not run in CI; `make loop` runs it with a limit of
-four hours.
+Run times on one core, from the CI run: wakeup took 26, 32 and 24 minutes of
+CPU at typical, slow and fast (278 clocks, 5 to 7 s a clock with the
+settling at every phase edge), so its limit is 60 minutes. wake_modes took 3.7 minutes at typical in a run
+of its own (signoff sim, 48 clocks), and int1_offset about 2 minutes a
+sample. The whole CI run took 52 minutes on 8 cores, over the 30 minutes
+aimed at, and more than the 150 core-minutes that a 2-core machine allows
+(listed in signoff/pending). The 2048-sample loop_tt
+record would take about three hours at that rate, so it is stopped in CI at
+20 minutes and listed; `make loop` runs it with a limit of four hours. A
+clock generator from fast gate delays, meant to cut that cost, was tried and
+not yet landed (design note "Clock generator from gate delays, first attempt").
+
+`make loop-inputs` runs the whole loop for 400 clocks at four more inputs
+(a 20 mV sine, a 0.35 V sine, vcm, and vcm - 0.35 V) at typical and slow,
+outside CI. It has not yet been run to its end.
 
 The open rows and the parts not built yet are listed in `signoff/pending`,
 which the CI run prints.
