@@ -5,7 +5,7 @@ namespace eval ::sumwake::measure {
     namespace export read_table column edges sample_at bits density count_edges \
         average peak_excursion fft hann sndr power_spectrum load_vectors \
         run_setting report bits_after wakeup_figures loop_sndr run_folder \
-        decision_counts phase_end_peak mode_figures first_after
+        decision_counts phase_end_peak mode_figures first_after deadband
 }
 
 # TABLE INPUT
@@ -409,6 +409,14 @@ proc ::sumwake::measure::loop_sndr {vectors vdd period settle count signalBin os
 }
 
 # DECISIONS AND SWING
+
+# Decisions within this of vcm are not judged: the comparator's offset in the
+# loop (about +7 mV at typical, kickback onto v2 and vcm) may place them
+# either way, and the loop shapes that offset away. A wrong decision beyond
+# it means a latch that did not regenerate.
+proc ::sumwake::measure::deadband {} {
+    return 10e-3
+}
 
 # Decisions judged against v2 - vcm at each strobe rise in [from, to]: y one
 # microsecond later must lie within 10 % of a rail (else undecided), and on

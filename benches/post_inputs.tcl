@@ -2,8 +2,6 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace import ::sumwake::measure::*
 
 set vdd [run_setting SIGNOFF_VDD]
-# decisions within this of vcm are not judged, as in wakeup
-set deadband 10e-3
 set vectors [load_vectors [file join [run_folder] inputs.dat] {clk ready y strobe v1 v2 vcm}]
 set times [dict get $vectors time]
 set ready [lindex [edges $times [dict get $vectors ready] [expr {$vdd / 2}] rise] 0]
@@ -18,6 +16,6 @@ report density [density $bits]
 foreach name {v1 v2} {
     report ${name}_settled_mv [expr {1e3 * [phase_end_peak $vectors $name $middle $ready [lindex $times end] $vdd 20e-9]}]
 }
-dict for {name value} [decision_counts $vectors $vdd $ready [lindex $times end] $deadband] {
+dict for {name value} [decision_counts $vectors $vdd $ready [lindex $times end] [deadband]] {
     report decisions_$name $value
 }

@@ -5,8 +5,6 @@ namespace import ::sumwake::measure::*
 # 7 periods in 2048 samples at fs = 64 kHz, so the sine at 218.75 Hz is
 # coherent. 64 cycles after ready are left for the loop to settle.
 set vdd [run_setting SIGNOFF_VDD]
-# decisions within this of vcm are not judged, as in wakeup
-set deadband 10e-3
 set period 15.625e-6
 set vectors [load_vectors [file join [run_folder] loop.dat] {clk ready y strobe v1 v2 vcm}]
 lassign [loop_sndr $vectors $vdd $period 64 2048 7 64] figure samples
@@ -20,7 +18,7 @@ set middle [lindex [dict get $vectors vcm] end]
 foreach name {v1 v2} {
     report ${name}_settled_mv [expr {1e3 * [phase_end_peak $vectors $name $middle $ready [lindex $times end] $vdd 20e-9]}]
 }
-dict for {name value} [decision_counts $vectors $vdd $ready [lindex $times end] $deadband] {
+dict for {name value} [decision_counts $vectors $vdd $ready [lindex $times end] [deadband]] {
     report decisions_$name $value
 }
 

@@ -14,11 +14,6 @@ dict for {name value} $figures {
 # SETTLED SWING AND DECISIONS
 # Over the same cycles after ready. The swing budget holds the outputs at the
 # end of each phase; the peaks above include the spikes at the phase edges.
-# A decision within 10 mV of vcm is not judged: the comparator's offset in
-# the loop (about +7 mV at typical, kickback onto v2 and vcm) may place it
-# either way, and the loop shapes that offset away. A wrong decision beyond
-# it means a latch that did not regenerate.
-set deadband 10e-3
 set times [dict get $vectors time]
 set release [lindex [edges $times [dict get $vectors pd] [expr {$dvdd / 2}] fall] 0]
 set ready [first_after [edges $times [dict get $vectors ready] [expr {$dvdd / 2}] rise] $release]
@@ -26,6 +21,6 @@ set end [expr {$ready + $cycles * $period}]
 foreach name {v1 v2} {
     report ${name}_settled_mv [expr {1e3 * [phase_end_peak $vectors $name [expr {$vdd / 2}] $ready $end $vdd 20e-9]}]
 }
-dict for {name value} [decision_counts $vectors $vdd $ready $end $deadband] {
+dict for {name value} [decision_counts $vectors $vdd $ready $end [deadband]] {
     report decisions_$name $value
 }

@@ -128,6 +128,16 @@ run that covers it.
        still stopped on the solver (doc/notes, clock generator from gate
        delays).
      - loop_sndr_transistors, listed in signoff/pending.
+   * - R8a
+     - With a short advance, a hold gate in the integrators takes about as
+       long as the advance of p2a over p2, so Ci's two switches overlap and
+       short C3; one gate delay of overlap raised the charge-transfer error
+       from 0.13 % to 0.31 %.
+     - serious
+     - Open, with R8: hold is to be made in the clock generator, and p2
+       started only once hold has fallen. The first cut did so.
+     - clkgen_phases (time from hold off to p2 on), once the new generator
+       lands.
    * - R8b
      - The ones-density over 256 cycles cannot show a few wrong decisions,
        because the loop corrects them.
@@ -136,12 +146,33 @@ run that covers it.
        a rail 1 us later, and decisions against the sign of v2 - vcm more
        than 10 mV from vcm (the comparator's in-loop offset is about +7 mV).
      - wakeup at every corner (project rows wake_undecided and wake_wrong).
+   * - R9
+     - int1_step gives 0.196 % at fast against the 0.2 % row on the
+       schematic, before extraction adds capacitance on inn and across Cs1.
+     - serious
+     - Open: op-amp 1 gain of at least 70 dB without more capacitance on
+       inn, for at most 0.1 % on the schematic.
+     - int1_step at every corner (0.158, 0.174 and 0.196 % in the CI run).
+   * - R9a
+     - A cascoded first stage at slow, 1.08 V, 0 C leaves the input device
+       and its cascode about 0.25 V to share.
+     - serious
+     - Open, with R9: room first (mirror in weak inversion), cascode biased
+       from a replica of the tail.
+     - opamp_open, once it prints Vds less Vdsat of the stacked devices.
    * - R10
      - sumwake_comp is a StrongARM-type latch, not the Lewis-Gray comparator
        of the specification.
      - minor
      - Open, listed in signoff/pending.
      - comp_decide at every corner.
+   * - R11
+     - int1_loop and int2_loop copy the integrators' devices around a
+       separate op-amp, so they cannot follow a change to the cell or run on
+       the drawn int1.
+     - minor
+     - Open, listed in signoff/pending (loop_bench_copies).
+     - int1_loop and int2_loop on the copies.
    * - R12
      - The integrator peaks printed by wakeup include the spikes at the
        phase edges.
@@ -149,6 +180,35 @@ run that covers it.
      - wakeup and loop_tt also print the peaks at the end of each phase
        (v1_settled_mv, v2_settled_mv), which the 0.30 V swing budget holds.
      - wakeup at every corner.
+   * - R13
+     - CI takes more than 150 core-minutes, so it would not end within
+       120 minutes on a 2-core machine.
+     - serious
+     - Open, listed in signoff/pending (ci_budget). wakeup has a 60-minute
+       limit, 1.5 times its slowest corner's 32 minutes of CPU.
+     - The CI run's times in the README.
+   * - R14
+     - The whole-loop decks reach their operating point only through
+       ngspice's transient fallback, so a latch or a floating plate may start
+       unsettled.
+     - minor
+     - Open. The CI run notes it on wake_modes; stated starts for the nodes
+       that float in power-down wait for the new comparator.
+     - The signoff notes of the CI run.
+   * - R15
+     - sumwake_opamp's input-pair comment gives other sizes than the device.
+     - minor
+     - Open, with the op-amp's rework for R9.
+     - None.
+   * - R16
+     - One array of Cs1, Ci1 and C3 couples Cs1's driven plate and C3 to the
+       summing-node nets and to out, which lands on the charge-transfer
+       error.
+     - serious
+     - Open, with the layout of int1: C3 apart in a grounded ring, Cs1 units
+       beside Ci1 units or grounded dummies only.
+     - The extracted coupling, once int1 is drawn (int1_layout in
+       signoff/pending).
    * - R17
      - Whole-loop runs at other inputs stopped with 'timestep too small'
        after 107 to 335 clocks.
