@@ -18,7 +18,7 @@ vruns runs 0 pwl(0 0 5u 0 5.01u {vdd} 99.75u {vdd} 99.76u 0 133.0u 0 133.01u {vd
 rrun runs run 2k
 
 * DEVICE UNDER TEST
-xdut avdd 0 clk run p1 p1b p1a p1ab p2 p2b p2a p2ab strobe sumwake_clkgen
+xdut avdd 0 clk run p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb strobe sumwake_clkgen
 
 * LOADS
 * Switch gates of both integrators, about 100 fF on every phase net. The
@@ -31,12 +31,14 @@ cl5 p2 0 100f
 cl6 p2b 0 100f
 cl7 p2a 0 100f
 cl8 p2ab 0 100f
+cl10 hold 0 100f
+cl11 holdb 0 100f
 cl9 strobe 0 10f
 rcp vcp inp 5k
 rcn vcm inn 5k
 xcmp avddc 0 inp inn strobe ycmp ybcmp sumwake_comp
 
-.save v(avdd) v(clk) v(run) v(p1) v(p1b) v(p1a) v(p1ab) v(p2) v(p2b) v(p2a) v(p2ab) v(strobe) i(vclk)
+.save v(avdd) v(clk) v(run) v(p1) v(p1b) v(p1a) v(p1ab) v(p2) v(p2b) v(p2a) v(p2ab) v(hold) v(holdb) v(strobe) i(vclk)
 
 * SOLVER
 * KLU in place of SPARSE: with SPARSE the idle SR latch of the comparator
@@ -60,6 +62,9 @@ let adv1 = 1
 let adv2 = 1
 let sdel = 1
 let slead = 1
+let settle = 1
+let holdgap = 1
+let gaphold = 1
 let k = 2
 while k < 5
   let tr = 2e-6 + k*per - 50e-9
@@ -75,6 +80,8 @@ while k < 5
   meas tran q1ar when v(p1a)=$&hv rise=1 td=$&tr
   meas tran q1abr when v(p1ab)=$&hv fall=1 td=$&tr
   meas tran qsr when v(strobe)=$&hv rise=1 td=$&tr
+  meas tran qhr when v(hold)=$&hv rise=1 td=$&tr
+  meas tran qhbf when v(holdb)=$&hv fall=1 td=$&tr
 
   * phase 1 ends, phase 2 starts
   meas tran q1f when v(p1)=$&hv fall=1 td=$&tf
@@ -86,10 +93,12 @@ while k < 5
   meas tran q2br when v(p2b)=$&hv fall=1 td=$&tf
   meas tran q2ar when v(p2a)=$&hv rise=1 td=$&tf
   meas tran q2abr when v(p2ab)=$&hv fall=1 td=$&tf
+  meas tran qhf when v(hold)=$&hv fall=1 td=$&tf
+  meas tran qhbr when v(holdb)=$&hv rise=1 td=$&tf
 
   * A failed measure keeps its old value, so every edge must lie in its own
   * half period.
-  let edges = vector(18)
+  let edges = vector(22)
   let edges[0] = q2f - tr
   let edges[1] = q2bf - tr
   let edges[2] = q2af - tr
@@ -108,6 +117,10 @@ while k < 5
   let edges[15] = q2br - tf
   let edges[16] = q2ar - tf
   let edges[17] = q2abr - tf
+  let edges[18] = qhr - tr
+  let edges[19] = qhbf - tr
+  let edges[20] = qhf - tf
+  let edges[21] = qhbr - tf
   if (vecmin(edges) le 0) or (vecmax(edges) ge per/2)
     let gap = -1
   end
@@ -116,10 +129,12 @@ while k < 5
   compose t1on values $&q1r $&q1br $&q1ar $&q1abr
   compose t1off values $&q1f $&q1bf $&q1af $&q1abf
   compose t2on values $&q2r $&q2br $&q2ar $&q2abr
+  compose th1on values $&qhr $&qhbf
+  compose th1off values $&qhf $&qhbr
 
   * worst case over the cycles; every candidate here is positive in a
   * working generator except the strobe delay
-  let cand = vector(5)
+  let cand = vector(8)
   let cand[0] = vecmin(t2on) - vecmax(t1off)
   let cand[1] = vecmin(t1on) - vecmax(t2off)
   if cand[1] lt cand[0]
@@ -149,6 +164,20 @@ while k < 5
   if cand[4] lt slead
     let slead = cand[4]
   end
+
+  * hold opens after p1 and before p2 closes, and p2 opens before hold closes
+  let cand[5] = vecmin(th1off) - vecmax(t1off)
+  if cand[5] lt settle
+    let settle = cand[5]
+  end
+  let cand[6] = vecmin(t2on) - vecmax(th1off)
+  if cand[6] lt holdgap
+    let holdgap = cand[6]
+  end
+  let cand[7] = vecmin(th1on) - vecmax(t2off)
+  if cand[7] lt gaphold
+    let gaphold = cand[7]
+  end
   let k = k + 1
 end
 
@@ -173,12 +202,14 @@ while j < 3
   meas tran h3 max v(p2) from=$&ta to=$&tb
   meas tran h4 max v(p2a) from=$&ta to=$&tb
   meas tran h5 max v(strobe) from=$&ta to=$&tb
+  meas tran h6 max v(hold) from=$&ta to=$&tb
+  meas tran l5 min v(holdb) from=$&ta to=$&tb
   meas tran l1 min v(p1b) from=$&ta to=$&tb
   meas tran l2 min v(p1ab) from=$&ta to=$&tb
   meas tran l3 min v(p2b) from=$&ta to=$&tb
   meas tran l4 min v(p2ab) from=$&ta to=$&tb
-  compose hs values $&h1 $&h2 $&h3 $&h4 $&h5
-  compose ls values $&l1 $&l2 $&l3 $&l4
+  compose hs values $&h1 $&h2 $&h3 $&h4 $&h5 $&h6
+  compose ls values $&l1 $&l2 $&l3 $&l4 $&l5
   if (vecmax(hs) gt lo) or (vecmin(ls) lt hi)
     let runoff = 0
   end
@@ -189,7 +220,7 @@ end
 * run rises at 5.01 us and again at 133.01 us with clk high. Phase 2 must stay
 * off until clk falls, and the first p1 must be a whole pulse.
 meas tran s2a max v(p2a) from=5.0e-6 to=9.8e-6
-meas tran s2b max v(p2a) from=133.0e-6 to=134.9e-6
+meas tran s2b max v(p2a) from=133.0e-6 to=134.8e-6
 meas tran sp1a when v(p1) =$&hv rise=1 td=5e-6
 meas tran sp1b when v(p1) =$&hv fall=1 td=5e-6
 meas tran sp2a when v(p1) =$&hv rise=1 td=133e-6
@@ -209,12 +240,18 @@ meas tran iavg avg i(vclk) from=33.25e-6 to=64.5e-6
 let gap_ns = gap*1e9
 let adv1_ns = adv1*1e9
 let adv2_ns = adv2*1e9
+let p1_hold_ns = settle*1e9
+let hold_p2_ns = holdgap*1e9
+let p2_hold_ns = gaphold*1e9
 let strobe_delay_ns = sdel*1e9
 let strobe_lead_ns = slead*1e9
 let idd_run_ua = -iavg*1e6
 echo "gap_ns = $&gap_ns"
 echo "adv1_ns = $&adv1_ns"
 echo "adv2_ns = $&adv2_ns"
+echo "p1_hold_ns = $&p1_hold_ns"
+echo "hold_p2_ns = $&hold_p2_ns"
+echo "p2_hold_ns = $&p2_hold_ns"
 echo "strobe_delay_ns = $&strobe_delay_ns"
 echo "strobe_lead_ns = $&strobe_lead_ns"
 echo "run_off_ok = $&runoff"

@@ -13,7 +13,7 @@ vclks clks 0 pulse(0 {vdd} 2u 10n 10n {per/2-10n} {per})
 rclk clks clk 2k
 vruns runs 0 pwl(0 0 0.5u 0 0.51u {vdd} 125u {vdd} 125.01u 0)
 rrun runs run 2k
-xclk avdd 0 clk run p1 p1b p1a p1ab p2 p2b p2a p2ab strobe sumwake_clkgen
+xclk avdd 0 clk run p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb strobe sumwake_clkgen
 cl1 p1 0 100f
 cl2 p1b 0 100f
 cl3 p1a 0 100f

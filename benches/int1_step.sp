@@ -37,11 +37,11 @@ vyb ybsrc 0 0
 ryb ybsrc yb 1k
 
 * BLOCKS
-xclk avdd vss clk run p1 p1b p1a p1ab p2 p2b p2a p2ab strobe sumwake_clkgen
+xclk avdd vss clk run p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb strobe sumwake_clkgen
 xdac avdd vss p2 y yb dp dpb dn dnb sumwake_dac
 xbias avdd vss pd ib1 ib2 sumwake_bias
-xint1 avdd vss vin vrefp vrefn vcm v1 p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb ib1 pd sumwake_int1
-xint2 avdd vss v1 vrefp vrefn vcm v2 p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb ib2 pd sumwake_int2
+xint1 avdd vss vin vrefp vrefn vcm v1 p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb dp dpb dn dnb rst rstb ib1 pd sumwake_int1
+xint2 avdd vss v1 vrefp vrefn vcm v2 p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb dp dpb dn dnb rst rstb ib2 pd sumwake_int2
 cstrobe strobe vss 10f
 cv2 v2 vss 5f
 

@@ -59,12 +59,12 @@ cready ready 0 50f
 .control
 set num_threads=1
 save v(clk) v(pd) v(ready) v(rst) v(rstb) v(xanalog.p1) v(xanalog.p1b) v(xanalog.p1a) v(xanalog.p1ab)
-+ v(xanalog.p2) v(xanalog.p2b) v(xanalog.p2a) v(xanalog.p2ab) v(xanalog.xint1.hold) v(xanalog.xint1.holdb) v(xanalog.xint2.hold) v(xanalog.xint2.holdb)
++ v(xanalog.p2) v(xanalog.p2b) v(xanalog.p2a) v(xanalog.p2ab) v(xanalog.hold) v(xanalog.holdb)
 + v(xanalog.dp) v(xanalog.dpb) v(xanalog.dn) v(xanalog.dnb)
 tran 20n 750u 0 500n
 set wr_singlescale
 wrdata modes.dat v(clk) v(pd) v(ready) v(rst) v(rstb) v(xanalog.p1) v(xanalog.p1b) v(xanalog.p1a) v(xanalog.p1ab)
-+ v(xanalog.p2) v(xanalog.p2b) v(xanalog.p2a) v(xanalog.p2ab) v(xanalog.xint1.hold) v(xanalog.xint1.holdb) v(xanalog.xint2.hold) v(xanalog.xint2.holdb)
++ v(xanalog.p2) v(xanalog.p2b) v(xanalog.p2a) v(xanalog.p2ab) v(xanalog.hold) v(xanalog.holdb)
 + v(xanalog.dp) v(xanalog.dpb) v(xanalog.dn) v(xanalog.dnb)
 .endc
 .end

@@ -123,21 +123,28 @@ run that covers it.
        time points at the taps of the clock generator's RC delay chains, so
        the 2048-sample loop_tt record cannot run in CI.
      - serious
-     - Open. A clock generator from a few fast gate delays was tried once;
-       it raised the charge-transfer error at fast and the whole-loop run
-       still stopped on the solver (doc/notes, clock generator from gate
-       delays).
-     - loop_sndr_transistors, listed in signoff/pending.
+     - sumwake_clkgen is rebuilt from gate delays. Each rising edge brings
+       one cluster of switching about 8 ns long and each falling edge two
+       (the second one 19 to 40 ns later, once a ramp has crossed, so that
+       op-amp 1 settles before hold opens). The project rows on the clock
+       state the order the integrators need, 1 ns at every step and 15 ns
+       from p1 off to hold off. The rows of 50 ns gap and 20 ns advance were
+       the RC chains' own delays. reltol 1e-3 was tried again and stopped
+       the runs at falling clock edges, so reltol stays at 1e-4 (doc/notes,
+       clock generator from gate delays).
+     - clkgen_phases at every corner; wakeup CPU a clock in the README;
+       loop_sndr_transistors.
    * - R8a
      - With a short advance, a hold gate in the integrators takes about as
        long as the advance of p2a over p2, so Ci's two switches overlap and
        short C3; one gate delay of overlap raised the charge-transfer error
        from 0.13 % to 0.31 %.
      - serious
-     - Open, with R8: hold is to be made in the clock generator, and p2
-       started only once hold has fallen. The first cut did so.
-     - clkgen_phases (time from hold off to p2 on), once the new generator
-       lands.
+     - hold and holdb come from the clock generator. p2ab waits for hold to
+       be low, and holdb for p2a and p2 to be low, so the order is
+       structural.
+     - clkgen_phases at every corner (project rows clock_hold_before_p2 and
+       clock_p2_before_hold, at least 1 ns).
    * - R8b
      - The ones-density over 256 cycles cannot show a few wrong decisions,
        because the loop corrects them.

@@ -3,12 +3,12 @@
 
 * BIAS AND CLOCKS
 xbias avdd vss pd ib1 ib2 sumwake_bias
-xclock avdd vss clk run p1 p1b p1a p1ab p2 p2b p2a p2ab strobe sumwake_clkgen
+xclock avdd vss clk run p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb strobe sumwake_clkgen
 
 * INTEGRATORS
-xint1 avdd vss vin vrefp vrefn vcm v1 p1 p1b p1a p1ab p2 p2b p2a p2ab
+xint1 avdd vss vin vrefp vrefn vcm v1 p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb
 + dp dpb dn dnb rst rstb ib1 pd sumwake_int1
-xint2 avdd vss v1 vrefp vrefn vcm v2 p1 p1b p1a p1ab p2 p2b p2a p2ab
+xint2 avdd vss v1 vrefp vrefn vcm v2 p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb
 + dp dpb dn dnb rst rstb ib2 pd sumwake_int2
 
 * QUANTIZER AND FEEDBACK
@@ -27,6 +27,8 @@ xwp2 p2 vss cparasitic c=20f
 xwp2b p2b vss cparasitic c=20f
 xwp2a p2a vss cparasitic c=20f
 xwp2ab p2ab vss cparasitic c=20f
+xwhold hold vss cparasitic c=20f
+xwholdb holdb vss cparasitic c=20f
 xwdp dp vss cparasitic c=20f
 xwdpb dpb vss cparasitic c=20f
 xwdn dn vss cparasitic c=20f

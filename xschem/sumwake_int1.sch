@@ -20,6 +20,8 @@ C {ipin.sym} -780 -610 0 0 {name=p12 lab=p2}
 C {ipin.sym} -780 -580 0 0 {name=p13 lab=p2b}
 C {ipin.sym} -780 -550 0 0 {name=p14 lab=p2a}
 C {ipin.sym} -780 -520 0 0 {name=p15 lab=p2ab}
+C {ipin.sym} -860 -520 0 0 {name=p40 lab=hold}
+C {ipin.sym} -860 -490 0 0 {name=p41 lab=holdb}
 C {ipin.sym} -780 -490 0 0 {name=p16 lab=dp}
 C {ipin.sym} -780 -460 0 0 {name=p17 lab=dpb}
 C {ipin.sym} -780 -430 0 0 {name=p18 lab=dn}
@@ -179,56 +181,14 @@ C {lab_pin.sym} -320 450 0 0 {name=l116 lab=out}
 C {lab_pin.sym} -320 420 0 1 {name=l117 lab=avdd}
 T {shorts Ci1; only R C of a few clocks matters} -500 470 0 0 0.15 0.15 {}
 
-T {HOLD GATE} 1000 200 0 0 0.3 0.3 {}
-T {hold = NOR(p2, p2a, pd). Ci leaves inn when p2a rises, ahead of p2, so C3 is never shorted, and returns only once both phases are low, so the op-amp loop stays closed through the gaps. pd keeps the switch open in power-down.} 1000 230 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 320 0 0 {name=MG1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 290 0 1 {name=lg1 lab=avdd}
-C {lab_pin.sym} 1020 320 0 0 {name=lg2 lab=pd}
-C {lab_pin.sym} 1060 350 0 1 {name=lg3 lab=holdm}
-C {lab_pin.sym} 1060 320 0 1 {name=lg4 lab=avdd}
-T {NOR series PMOS, min L} 1100 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 440 0 0 {name=MG2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 410 0 1 {name=lg5 lab=holdm}
-C {lab_pin.sym} 1020 440 0 0 {name=lg6 lab=p2}
-C {lab_pin.sym} 1060 470 0 1 {name=lg7 lab=holdn}
-C {lab_pin.sym} 1060 440 0 1 {name=lg8 lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 440 0 0 {name=MG3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 410 0 1 {name=lg9 lab=hold}
-C {lab_pin.sym} 1220 440 0 0 {name=lg10 lab=p2}
-C {lab_pin.sym} 1260 470 0 1 {name=lg11 lab=vss}
-C {lab_pin.sym} 1260 440 0 1 {name=lg12 lab=vss}
-T {NOR parallel NMOS, min size} 1300 420 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 440 0 0 {name=MG4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 410 0 1 {name=lg13 lab=hold}
-C {lab_pin.sym} 1420 440 0 0 {name=lg14 lab=pd}
-C {lab_pin.sym} 1460 470 0 1 {name=lg15 lab=vss}
-C {lab_pin.sym} 1460 440 0 1 {name=lg16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 560 0 0 {name=MG5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 530 0 1 {name=lg17 lab=avdd}
-C {lab_pin.sym} 1020 560 0 0 {name=lg18 lab=hold}
-C {lab_pin.sym} 1060 590 0 1 {name=lg19 lab=holdb}
-C {lab_pin.sym} 1060 560 0 1 {name=lg20 lab=avdd}
-T {inverter for the PMOS half} 1100 540 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 560 0 0 {name=MG6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 530 0 1 {name=lg21 lab=holdb}
-C {lab_pin.sym} 1220 560 0 0 {name=lg22 lab=hold}
-C {lab_pin.sym} 1260 590 0 1 {name=lg23 lab=vss}
-C {lab_pin.sym} 1260 560 0 1 {name=lg24 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 320 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1440 290 0 0 {name=lg25 lab=holdm}
-C {lab_pin.sym} 1440 350 0 0 {name=lg26 lab=vss}
-T {stack node wiring} 1480 300 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 680 0 0 {name=MG7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1060 650 0 1 {name=lg27 lab=holdn}
-C {lab_pin.sym} 1020 680 0 0 {name=lg28 lab=p2a}
-C {lab_pin.sym} 1060 710 0 1 {name=lg29 lab=hold}
-C {lab_pin.sym} 1060 680 0 1 {name=lg30 lab=avdd}
-T {NOR third series PMOS} 1100 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 680 0 0 {name=MG8 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1260 650 0 1 {name=lg31 lab=hold}
-C {lab_pin.sym} 1220 680 0 0 {name=lg32 lab=p2a}
-C {lab_pin.sym} 1260 710 0 1 {name=lg33 lab=vss}
-C {lab_pin.sym} 1260 680 0 1 {name=lg34 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 680 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1440 650 0 0 {name=lg35 lab=holdn}
-C {lab_pin.sym} 1440 710 0 0 {name=lg36 lab=vss}
+T {REFERENCE DECOUPLING} -1240 -1000 0 0 0.3 0.3 {}
+T {0.5 pF on each of vcm, vrefp and vrefn beside the switches that draw charge from them, so the pins' source impedance does not see the full kick of every phase edge} -1240 -970 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} -1200 -900 0 0 {name=CD1[4:0] model=cap_cmim w=8.11e-6 l=8.11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1200 -930 0 0 {name=ld1 lab=vcm}
+C {lab_pin.sym} -1200 -870 0 0 {name=ld2 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1200 -760 0 0 {name=CD2[4:0] model=cap_cmim w=8.11e-6 l=8.11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1200 -790 0 0 {name=ld3 lab=vrefp}
+C {lab_pin.sym} -1200 -730 0 0 {name=ld4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} -1200 -620 0 0 {name=CD3[4:0] model=cap_cmim w=8.11e-6 l=8.11e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -1200 -650 0 0 {name=ld5 lab=vrefn}
+C {lab_pin.sym} -1200 -590 0 0 {name=ld6 lab=vss}
