@@ -41,13 +41,15 @@ cready ready 0 50f
 .ic v(xdut.xanalog.xcomp.q)=0 v(xdut.xanalog.xcomp.qb)={vdd}
 
 * Idle currents are read from a transient, after the latches and the floating
-* integrator nodes have settled, and averaged over whole clock periods.
+* integrator nodes have settled, and averaged over whole clock periods. Four
+* periods are enough because at fast the analog supply current came out the
+* same within 0.1 pA in every period after the first.
 .control
 set num_threads=1
 save i(vavdd) i(vdvdd)
-tran 20n 625u 0 200n
-meas tran iavdd avg i(vavdd) from=125u to=625u
-meas tran idvdd avg i(vdvdd) from=125u to=625u
+tran 20n 187.5u 0 200n
+meas tran iavdd avg i(vavdd) from=125u to=187.5u
+meas tran idvdd avg i(vdvdd) from=125u to=187.5u
 let ipd_ua = -iavdd * 1e6
 let ipd_dvdd_ua = -idvdd * 1e6
 print ipd_ua ipd_dvdd_ua
