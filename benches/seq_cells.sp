@@ -43,10 +43,13 @@ crst rst 0 20f
 crstb rstb 0 20f
 cready ready 0 5f
 
+* The cells switch only near the clock and pd edges, so the step may grow to
+* 50 ns between them. At typical this gave the same event times as a 5 ns
+* limit at a quarter of the CPU.
 .control
 set num_threads=1
 save dvdd clk pd run rst rstb ready
-tran 5n 770u
+tran 5n 770u 0 50n
 
 meas tran supply find v(dvdd) at=1u
 let vth = supply / 2
