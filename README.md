@@ -35,10 +35,10 @@ fast_1p32V_70C (bcs passives).
 
 | Row | Limit | typical | slow | fast | Source and run |
 |---|---|---|---|---|---|
-| int1 charge-transfer error | < 0.2 % | 0.158 % | 0.174 % | 0.196 % | schematic, int1_step; the row is stated on the extracted layout, which is not drawn yet |
+| int1 charge-transfer error | < 0.2 % | 0.158 % | 0.174 % | 0.196 % | schematic, int1_step at reltol 1e-4, which reads 0.147 % at fast at 1e-5 (design note "int1 charge-transfer error depends on reltol"); the row is stated on the extracted layout, which is not drawn yet |
 | op-amp 1 phase margin, worse phase | > 60 deg | 77.7 | 79.7 | 75.1 | schematic, int1_loop |
 | op-amp 2 phase margin, worse phase | > 60 deg | 87.0 | 87.9 | 86.1 | schematic, int2_loop |
-| int1 offset, mean -/+ 3 sigma, 30 samples | within 2 mV | -0.26 to 0.43 mV | 0.00 to 0.22 mV | -0.96 to -0.23 mV | schematic, int1_offset |
+| int1 offset, mean -/+ 3 sigma, 30 samples | within 2 mV | -0.06 to 0.27 mV | -0.03 to 0.22 mV | -0.82 to -0.39 mV | schematic, int1_offset at reltol 1e-5, from `signoff sim` at each corner (design note "int1 offset bench at reltol 1e-4") |
 | bias start-up, release and supply ramp | < 10 us | 0.16 us | 0.18 us | 0.15 us | schematic, bias_start |
 | READY after release, wake = 7 | <= 16 clocks | 10 | 10 | 10 | schematic, wakeup |
 | ones-density, 256 cycles after READY, 0.2 V DC | 0.74 to 0.76 | 0.746 | 0.750 | 0.746 | schematic, wakeup |
@@ -85,8 +85,24 @@ and the sequencer's output buffers, not its flip-flops.
 Run times on one core, from the CI run: wakeup took 26, 32 and 24 minutes of
 CPU at typical, slow and fast (278 clocks, 5 to 7 s a clock with the
 settling at every phase edge), so its limit is 60 minutes. wake_modes took 3.7 minutes at typical in a run
-of its own (signoff sim, 48 clocks), and int1_offset about 2 minutes a
-sample. The whole CI run took 52 minutes on 8 cores, over the 30 minutes
+of its own (signoff sim, 48 clocks). The block benches were timed one run at a
+time with `signoff sim -j 1` (user and system CPU of the whole call):
+
+| Bench | typical | slow | fast | minutes |
+|---|---|---|---|---|
+| int1_offset, one sample | 21 s | 20 s | 23 s | 1 |
+| int1_step | 64 s | 69 s | 67 s | 2 |
+| powerdown | 37 s | 35 s | 34 s | 1 |
+| clkgen_phases | 38 s | 47 s | 39 s | 2 |
+| comp_decide | 37 s | 36 s | 33 s | 1 |
+| bias_start | 8 s | 7 s | 7 s | 1 |
+| dac_select, opamp_open, int1_loop, int2_loop | 2 to 3 s | 2 to 3 s | 2 to 3 s | 1 |
+| seq_cosim | 41 s | | | 2 |
+| seq_cells | 195 s | | | 5 |
+
+The block benches then take about 46 core-minutes over the CI
+configuration, 32 of them in int1_offset's 90 samples. The last CI run, before
+these cuts, took 52 minutes on 8 cores, over the 30 minutes
 aimed at, and more than the 150 core-minutes that a 2-core machine allows
 (listed in signoff/pending). The 2048-sample loop_tt
 record would take about three hours at that rate, so it is stopped in CI at

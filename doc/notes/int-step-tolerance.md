@@ -1,0 +1,32 @@
+# int1 charge-transfer error depends on reltol
+
+## What failed
+
+int1_step costs 63 to 69 s of CPU a corner, so it was to be cut like
+int1_offset. A 500 ns maximum step at the project's reltol 1e-4 saved a
+quarter of the time (47 s at typical) and moved cte_pct from 0.158 % to
+0.159 %. Before taking that cut, the figure was checked at tighter
+tolerances on the unchanged deck at fast_1p32V_70C:
+
+| reltol | cte_pct | step_a_mv | step_b_mv | CPU |
+|---|---|---|---|---|
+| 1e-4 | 0.196 % | -12.630 | -87.483 | 67 s |
+| 1e-5 | 0.147 % | -12.630 | -87.520 | 84 s |
+| 1e-6 | 0.147 % | -12.630 | -87.520 | 168 s |
+
+## Cause
+
+The error being measured is about 0.11 mV of a 75 mV difference of steps,
+close to the 60 to 90 uV that reltol 1e-4 allows on v1 at each time point,
+and the 1e-4 run moved step_b by 37 uV. The same tolerance made the
+offset bench's step a quarter too small (design note "int1 offset bench at
+reltol 1e-4"). At 1e-4 the charge-transfer error reads about 0.05 % high at
+fast, which is a quarter of the row.
+
+## Status
+
+Open. The deck is unchanged and still runs at 1e-4. It was not cut, because
+the figure it prints is not converged, and a deck at 1e-5 costs more than
+the present one. Typical and slow have not been run at 1e-5. Moving the deck
+to 1e-5 changes the figure of a locked row, so it is left for the next design
+review together with the op-amp gain work on the same row.
