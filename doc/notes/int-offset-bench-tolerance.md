@@ -32,9 +32,9 @@ within 0.1 uV at slow. Because every clock then gives the same step, the deck
 releases reset after one clock instead of three, takes the drift over two
 clocks instead of seven, and lets the step grow to 500 ns between edges. It
 costs 20 to 23 s of CPU a sample (`signoff sim -j 1`, 30 samples at each
-corner). The same run at reltol 1e-4 took about 12 s, and the difference is
-the time points that the tighter tolerance adds at the clock generator's
-edges.
+corner). At reltol 1e-4 a run of three clocks after the reset clock took 12 s
+of ngspice analysis time. The extra cost is in the time points that the
+tighter tolerance adds at the clock generator's edges.
 
 The offset figures moved with the fix. On the same five seeds the old and new
 decks gave:
