@@ -14,6 +14,10 @@ tolerances on the unchanged deck at fast_1p32V_70C:
 | 1e-5 | 0.147 % | -12.630 | -87.520 | 84 s |
 | 1e-6 | 0.147 % | -12.630 | -87.520 | 168 s |
 
+At typical and slow the figure moved the other way and far less, from
+0.158 % to 0.161 % and from 0.174 % to 0.177 % at reltol 1e-5 (98 s and
+102 s of CPU).
+
 ## Cause
 
 The error being measured is about 0.11 mV of a 75 mV difference of steps,
@@ -27,6 +31,6 @@ fast, which is a quarter of the row.
 
 Open. The deck is unchanged and still runs at 1e-4. It was not cut, because
 the figure it prints is not converged, and a deck at 1e-5 costs more than
-the present one. Typical and slow have not been run at 1e-5. Moving the deck
+the present one. Moving the deck
 to 1e-5 changes the figure of a locked row, so it is left for the next design
 review together with the op-amp gain work on the same row.
