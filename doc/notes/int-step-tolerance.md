@@ -16,7 +16,8 @@ tolerances on the unchanged deck at fast_1p32V_70C:
 
 At typical and slow the figure moved the other way and far less, from
 0.158 % to 0.161 % and from 0.174 % to 0.177 % at reltol 1e-5 (98 s and
-102 s of CPU).
+102 s of CPU). CPU times in this note are of ngspice alone, except the 67 s,
+which is the whole `signoff sim` call.
 
 ## Cause
 
