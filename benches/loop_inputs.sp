@@ -2,8 +2,8 @@ sumwake whole loop for 400 clocks at one of four inputs inside full scale, seque
 .include $ROOT/spice/sumwake_analog.spice
 .include $ROOT/spice/sumwake_seq_rtl.spice
 
-* TOLERANCES
-.include $ROOT/benches/loop_options.spice
+* TOLERANCES, CLOCK PIN AND START
+.include $ROOT/benches/loop_common.spice
 
 .param period=15.625u
 .param release=23.3u
@@ -34,8 +34,7 @@ crefn vrefn 0 100p
 * INPUT, CLOCK AND CONTROLS
 vinsrc vin_src 0 sin({vcm + dc} {amplitude} {fin})
 rin vin_src vin 1k
-vclk clk_src 0 pulse(0 {dvdd} 0 5n 5n {period/2 - 5n} {period})
-rclk clk_src clk 1k
+vclk clk_src 0 pulse(0 {dvdd} 0 0.2n 0.2n {period/2 - 0.2n} {period})
 vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release + 10n} 0)
 rpd pd_src pd 1k
 rw2 dvdd wake_2 1k
@@ -52,7 +51,7 @@ cready ready 0 50f
 .control
 set num_threads=1
 save v(clk) v(ready) v(y) v(vcm) v(xanalog.v1) v(xanalog.v2) v(xanalog.strobe)
-tran 20n 6.25m 0 500n
+tran 20n 6.25m 0 500n uic
 rusage all
 set wr_singlescale
 wrdata inputs.dat v(clk) v(ready) v(y) v(xanalog.strobe) v(xanalog.v1) v(xanalog.v2) v(vcm)

@@ -2,8 +2,8 @@ sumwake mode changes: pd mid-conversion, a short pd pulse and pd while the clock
 .include $ROOT/spice/sumwake_analog.spice
 .include $ROOT/spice/sumwake_seq_rtl.spice
 
-* TOLERANCES
-.include $ROOT/benches/loop_options.spice
+* TOLERANCES, CLOCK PIN AND START
+.include $ROOT/benches/loop_common.spice
 
 .param period=15.625u
 .param vcm={vdd/2}
@@ -38,9 +38,8 @@ crefn vrefn 0 100p
 * clock again from 38 periods on. The run ends at 48 periods.
 vinsrc vin_src 0 {vcm + 0.2}
 rin vin_src vin 1k
-vclkearly clk_src clk_mid pulse(0 {dvdd} 0 5n 5n {period/2 - 5n} {period} 34)
-vclklate clk_mid 0 pulse(0 {dvdd} {tclkon} 5n 5n {period/2 - 5n} {period})
-rclk clk_src clk 1k
+vclkearly clk_src clk_mid pulse(0 {dvdd} 0 0.2n 0.2n {period/2 - 0.2n} {period} 34)
+vclklate clk_mid 0 pulse(0 {dvdd} {tclkon} 0.2n 0.2n {period/2 - 0.2n} {period})
 vpd pd_src 0 pwl(0 {dvdd} {trel1} {dvdd} {trel1 + 10n} 0
 + {tpd2} 0 {tpd2 + 10n} {dvdd} {trel2} {dvdd} {trel2 + 10n} 0
 + {tpd3} 0 {tpd3 + 10n} {dvdd} {trel3} {dvdd} {trel3 + 10n} 0
@@ -61,7 +60,7 @@ set num_threads=1
 save v(clk) v(pd) v(ready) v(rst) v(rstb) v(xanalog.p1) v(xanalog.p1b) v(xanalog.p1a) v(xanalog.p1ab)
 + v(xanalog.p2) v(xanalog.p2b) v(xanalog.p2a) v(xanalog.p2ab) v(xanalog.hold) v(xanalog.holdb)
 + v(xanalog.dp) v(xanalog.dpb) v(xanalog.dn) v(xanalog.dnb)
-tran 20n 750u 0 500n
+tran 20n 750u 0 500n uic
 set wr_singlescale
 wrdata modes.dat v(clk) v(pd) v(ready) v(rst) v(rstb) v(xanalog.p1) v(xanalog.p1b) v(xanalog.p1a) v(xanalog.p1ab)
 + v(xanalog.p2) v(xanalog.p2b) v(xanalog.p2a) v(xanalog.p2ab) v(xanalog.hold) v(xanalog.holdb)

@@ -2,8 +2,8 @@ sumwake wake-up from power-down at 0.2 V DC input, wake = 7, sequencer RTL in d_
 .include $ROOT/spice/sumwake_analog.spice
 .include $ROOT/spice/sumwake_seq_rtl.spice
 
-* TOLERANCES
-.include $ROOT/benches/loop_options.spice
+* TOLERANCES, CLOCK PIN AND START
+.include $ROOT/benches/loop_common.spice
 
 .param period=15.625u
 .param release=23.3u
@@ -27,8 +27,7 @@ crefn vrefn 0 100p
 * INPUT, CLOCK AND CONTROLS
 vinsrc vin_src 0 {vcm + 0.2}
 rin vin_src vin 1k
-vclk clk_src 0 pulse(0 {dvdd} 0 5n 5n {period/2 - 5n} {period})
-rclk clk_src clk 1k
+vclk clk_src 0 pulse(0 {dvdd} 0 0.2n 0.2n {period/2 - 0.2n} {period})
 vpd pd_src 0 pwl(0 {dvdd} {release} {dvdd} {release + 10n} 0)
 rpd pd_src pd 1k
 rw2 dvdd wake_2 1k
@@ -42,13 +41,15 @@ rw0 dvdd wake_0 1k
 xanalog avdd 0 vin vcm vrefp vrefn clk run rst rstb pd y sumwake_analog
 xseq dvdd 0 clk pd wake_2 wake_1 wake_0 run rst rstb ready sumwake_seq_rtl
 cy y 0 50f
+
 cready ready 0 50f
+
 
 
 .control
 set num_threads=1
 save v(clk) v(pd) v(ready) v(y) v(xanalog.v1) v(xanalog.v2) i(vavdd) i(vdvdd) v(xanalog.strobe) v(vcm)
-tran 20n 4.35m 0 500n
+tran 20n 4.35m 0 500n uic
 rusage all
 set wr_singlescale
 wrdata wakeup.dat v(clk) v(pd) v(ready) v(y) v(xanalog.v1) v(xanalog.v2) i(vavdd) i(vdvdd)

@@ -178,45 +178,51 @@ C {lab_pin.sym} 620 -90 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 620 -120 0 1 {name=l88 lab=vss}
 
 T {SETTLING DELAY} 0 20 0 0 0.3 0.3 {}
-T {After p1 falls, r rises through the long PMOS and p1l follows once r crosses the inverter threshold, 19 to 40 ns later. Op-amp 1 settles the kick of int2's sampling switch on v1 in that time, before hold opens and C3 keeps the input error. r resets at once when p1 rises.} 0 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=MTP l=6u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {p1l follows p1 through two long-channel inverters, each loaded by the next one's gate, and three shorter ones. Op-amp 1 settles the kick of int2's sampling switch on v1 in that time, before hold opens and C3 keeps the input error. The shorter stages sharpen the slow ramp step by step, because a ramp of many ns straight into a minimum gate made ngspice take one long step across the gate's switching and stop.} 0 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 140 0 0 {name=MTP[1:0] l=6u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l89 lab=avdd}
-C {lab_pin.sym} -20 140 0 0 {name=l90 lab=p1}
-C {lab_pin.sym} 20 170 0 1 {name=l91 lab=r}
+C {lab_pin.sym} -20 140 0 0 {name=l90 lab=p1,t1}
+C {lab_pin.sym} 20 170 0 1 {name=l91 lab=t1,t2}
 C {lab_pin.sym} 20 140 0 1 {name=l92 lab=avdd}
-T {L 6u: about 1 uA into CR} 60 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MTN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 250 0 1 {name=l93 lab=r}
-C {lab_pin.sym} -20 280 0 0 {name=l94 lab=p1}
+T {L 6u: a few ns a stage on the next gate} 60 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 280 0 0 {name=MTN[1:0] l=6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 250 0 1 {name=l93 lab=t1,t2}
+C {lab_pin.sym} -20 280 0 0 {name=l94 lab=p1,t1}
 C {lab_pin.sym} 20 310 0 1 {name=l95 lab=vss}
 C {lab_pin.sym} 20 280 0 1 {name=l96 lab=vss}
-T {fast reset} 60 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 200 210 0 0 {name=CR model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 180 0 0 {name=l97 lab=r}
-C {lab_pin.sym} 200 240 0 0 {name=l98 lab=vss}
-T {about 38 fF} 220 200 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 140 0 0 {name=MUP1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 110 0 1 {name=l99 lab=avdd}
-C {lab_pin.sym} 380 140 0 0 {name=l100 lab=r}
-C {lab_pin.sym} 420 170 0 1 {name=l101 lab=ts}
-C {lab_pin.sym} 420 140 0 1 {name=l102 lab=avdd}
-T {L 0.5u: threshold near mid-supply, little crowbar} 460 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=MUN1 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 250 0 1 {name=l103 lab=ts}
-C {lab_pin.sym} 380 280 0 0 {name=l104 lab=r}
-C {lab_pin.sym} 420 310 0 1 {name=l105 lab=vss}
-C {lab_pin.sym} 420 280 0 1 {name=l106 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 140 0 0 {name=MUP2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 110 0 1 {name=l107 lab=avdd}
-C {lab_pin.sym} 580 140 0 0 {name=l108 lab=ts}
-C {lab_pin.sym} 620 170 0 1 {name=l109 lab=p1l}
-C {lab_pin.sym} 620 140 0 1 {name=l110 lab=avdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 140 0 0 {name=MKP1 l=1.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 110 0 1 {name=l900 lab=avdd}
+C {lab_pin.sym} 180 140 0 0 {name=l901 lab=t2}
+C {lab_pin.sym} 220 170 0 1 {name=l902 lab=t3}
+C {lab_pin.sym} 220 140 0 1 {name=l903 lab=avdd}
+T {L 1.5u: first taper} 260 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 280 0 0 {name=MKN1 l=1.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 250 0 1 {name=l904 lab=t3}
+C {lab_pin.sym} 180 280 0 0 {name=l905 lab=t2}
+C {lab_pin.sym} 220 310 0 1 {name=l906 lab=vss}
+C {lab_pin.sym} 220 280 0 1 {name=l907 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 140 0 0 {name=MKP2 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 110 0 1 {name=l908 lab=avdd}
+C {lab_pin.sym} 380 140 0 0 {name=l909 lab=t3}
+C {lab_pin.sym} 420 170 0 1 {name=l910 lab=t4}
+C {lab_pin.sym} 420 140 0 1 {name=l911 lab=avdd}
+T {L 0.5u} 460 100 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 280 0 0 {name=MKN2 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 250 0 1 {name=l912 lab=t4}
+C {lab_pin.sym} 380 280 0 0 {name=l913 lab=t3}
+C {lab_pin.sym} 420 310 0 1 {name=l914 lab=vss}
+C {lab_pin.sym} 420 280 0 1 {name=l915 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 140 0 0 {name=MKP3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 110 0 1 {name=l916 lab=avdd}
+C {lab_pin.sym} 580 140 0 0 {name=l917 lab=t4}
+C {lab_pin.sym} 620 170 0 1 {name=l918 lab=p1l}
+C {lab_pin.sym} 620 140 0 1 {name=l919 lab=avdd}
 T {min size} 660 100 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MUN2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 250 0 1 {name=l111 lab=p1l}
-C {lab_pin.sym} 580 280 0 0 {name=l112 lab=ts}
-C {lab_pin.sym} 620 310 0 1 {name=l113 lab=vss}
-C {lab_pin.sym} 620 280 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 280 0 0 {name=MKN3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 250 0 1 {name=l920 lab=p1l}
+C {lab_pin.sym} 580 280 0 0 {name=l921 lab=t4}
+C {lab_pin.sym} 620 310 0 1 {name=l922 lab=vss}
+C {lab_pin.sym} 620 280 0 1 {name=l923 lab=vss}
 
 T {HOLD GATE} 0 400 0 0 0.3 0.3 {}
 T {holdb = NAND(an, p2ab, p2l, run), with an = NAND(clkn, run, p1l). hold falls in phase 2 once p1l has risen, and rises only once p2a and p2 are both low. With run low, hold stays low, so pd opens Ci's switch to inn as the sequencer clears run.} 0 430 0 0 0.15 0.15 {}
@@ -258,6 +264,6 @@ C {lab_pin.sym} 820 660 0 1 {name=l138 lab=vss}
 
 T {WIRE LOAD ESTIMATES} 1100 -1460 0 0 0.3 0.3 {}
 T {Every inner net carries 1 fF of wiring. The series nodes of the NAND and NOR stacks float while their upper device is off, and with junction charge alone ngspice stalls at the phase edges.} 1100 -1430 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -1300 0 0 {name=CW[24:0] model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1100 -1330 0 0 {name=l139 lab=clkn,clki,rq1n,rq1s,sm,a1,a2,b1,b2,d1a,d1b,d2a,d2b,an,e1,e2,g1,g2,g3,hl,p2l,p1l,q1,q2,ts}
+C {sg13g2_pr/cap_cpara.sym} 1100 -1300 0 0 {name=CW[27:0] model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1100 -1330 0 0 {name=l139 lab=clkn,clki,rq1n,rq1s,sm,a1,a2,b1,b2,d1a,d1b,d2a,d2b,an,e1,e2,g1,g2,g3,hl,p2l,p1l,q1,q2,t1,t2,t3,t4}
 C {lab_pin.sym} 1100 -1270 0 0 {name=l140 lab=vss}
