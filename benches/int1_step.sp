@@ -45,6 +45,10 @@ xint2 avdd vss v1 vrefp vrefn vcm v2 p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn d
 cstrobe strobe vss 10f
 cv2 v2 vss 5f
 
+* The error is about 0.1 mV in a 75 mV difference of steps, which reltol
+* 1e-4 does not resolve, so this deck runs at 1e-5.
+.option reltol=1e-5
+
 * The run starts from zero node voltages (uic): with the integrators' inner
 * nodes held only by capacitors, the operating point failed for some
 * mismatch samples.

@@ -123,9 +123,11 @@ run that covers it.
        time points at the taps of the clock generator's RC delay chains, so
        the 2048-sample loop_tt record cannot run in CI.
      - serious
-     - Open. A clock generator from a few fast gate delays was tried once;
-       it raised the charge-transfer error at fast and the whole-loop run
-       still stopped on the solver (doc/notes, clock generator from gate
+     - Open. A second generator from gate delays, with hold made inside it,
+       passes clkgen_phases and int1_step at every corner and cut wakeup to
+       about 390 time points a clock at typical, but its wakeup runs stopped
+       with 'timestep too small' at fast and slow. reltol 1e-3 stopped every
+       corner at a falling clock edge (doc/notes, clock generator from gate
        delays).
      - loop_sndr_transistors, listed in signoff/pending.
    * - R8a
@@ -135,7 +137,7 @@ run that covers it.
        from 0.13 % to 0.31 %.
      - serious
      - Open, with R8: hold is to be made in the clock generator, and p2
-       started only once hold has fallen. The first cut did so.
+       started only once hold has fallen. Both cuts from gate delays did so.
      - clkgen_phases (time from hold off to p2 on), once the new generator
        lands.
    * - R8b
@@ -152,7 +154,9 @@ run that covers it.
      - serious
      - Open: op-amp 1 gain of at least 70 dB without more capacitance on
        inn, for at most 0.1 % on the schematic.
-     - int1_step at every corner (0.158, 0.174 and 0.196 % in the CI run).
+     - int1_step at every corner. At reltol 1e-5, which the deck now sets
+       because 1e-4 misread the error at fast by 0.05 %, it gives 0.161,
+       0.177 and 0.147 %.
    * - R9a
      - A cascoded first stage at slow, 1.08 V, 0 C leaves the input device
        and its cascode about 0.25 V to share.
@@ -164,7 +168,9 @@ run that covers it.
      - sumwake_comp is a StrongARM-type latch, not the Lewis-Gray comparator
        of the specification.
      - minor
-     - Open, listed in signoff/pending.
+     - Open, listed in signoff/pending. A Lewis-Gray cut passes comp_decide
+       at every corner, but the whole loop on it stopped at clock 53 (doc/notes,
+       Lewis-Gray comparator, first cut).
      - comp_decide at every corner.
    * - R11
      - int1_loop and int2_loop copy the integrators' devices around a

@@ -35,7 +35,7 @@ fast_1p32V_70C (bcs passives).
 
 | Row | Limit | typical | slow | fast | Source and run |
 |---|---|---|---|---|---|
-| int1 charge-transfer error | < 0.2 % | 0.158 % | 0.174 % | 0.196 % | schematic, int1_step at reltol 1e-4, which reads 0.147 % at fast at 1e-5 (design note "int1 charge-transfer error depends on reltol"); the row is stated on the extracted layout, which is not drawn yet |
+| int1 charge-transfer error | < 0.2 % | 0.161 % | 0.177 % | 0.147 % | schematic, int1_step at reltol 1e-5 (design note "int1 charge-transfer error depends on reltol"); the row is stated on the extracted layout, which is not drawn yet |
 | op-amp 1 phase margin, worse phase | > 60 deg | 77.7 | 79.7 | 75.1 | schematic, int1_loop |
 | op-amp 2 phase margin, worse phase | > 60 deg | 87.0 | 87.9 | 86.1 | schematic, int2_loop |
 | int1 offset, mean -/+ 3 sigma, 30 samples | within 2 mV | -0.06 to 0.27 mV | -0.03 to 0.22 mV | -0.82 to -0.39 mV | schematic, int1_offset at reltol 1e-5, from `signoff sim` at each corner (design note "int1 offset bench at reltol 1e-4") |
@@ -91,7 +91,7 @@ time with `signoff sim -j 1` (user and system CPU of the whole call):
 | Bench | typical | slow | fast | minutes |
 |---|---|---|---|---|
 | int1_offset, one sample | 21 s | 20 s | 23 s | 1 |
-| int1_step | 64 s | 69 s | 67 s | 2 |
+| int1_step (reltol 1e-5) | 95 s | 99 s | 97 s | 3 |
 | powerdown | 37 s | 35 s | 34 s | 1 |
 | clkgen_phases | 38 s | 47 s | 39 s | 2 |
 | comp_decide | 37 s | 36 s | 33 s | 1 |
@@ -106,9 +106,12 @@ these cuts, took 52 minutes on 8 cores, over the 30 minutes
 aimed at, and more than the 150 core-minutes that a 2-core machine allows
 (listed in signoff/pending). The 2048-sample loop_tt
 record would take about three hours at that rate, so it is stopped in CI at
-20 minutes and listed; `make loop` runs it with a limit of four hours. A
-clock generator from fast gate delays, meant to cut that cost, was tried and
-not yet landed (design note "Clock generator from gate delays, first attempt").
+20 minutes and listed; `make loop` runs it with a limit of four hours. Two
+clock generators from gate delays, meant to cut that cost, were tried and
+have not landed, because whole-loop runs on them stopped at some corners
+(design note "Clock generator from gate delays"). A Lewis-Gray comparator
+has not landed for the same reason (design note "Lewis-Gray comparator,
+first cut").
 
 `make loop-inputs` runs the whole loop for 400 clocks at four more inputs
 (a 20 mV sine, a 0.35 V sine, vcm, and vcm - 0.35 V) at typical and slow,

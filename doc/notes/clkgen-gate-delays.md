@@ -1,37 +1,65 @@
-# Clock generator from gate delays, first attempt
+# Clock generator from gate delays
 
-## What was tried
+## What failed
 
-The RC delay chains of sumwake_clkgen cost most of the whole loop's run time
-(about 650 of 720 time points a clock fall at their taps). A first cut
-replaced them with minimum-length gates: the non-overlap and the advance of
-p1a and p2a came from one or two gate delays, and hold moved from the
-integrators into the clock generator, as hold = run and not phase 2, with p1
-and p2 started only from holdb so that the two Ci switches cannot overlap.
-The cut was run in its own working copy and is not in the repository.
+The RC delay chains of sumwake_clkgen set most of the whole loop's run time:
+about 650 of 720 time points a clock fall at their taps, 80 ns apart, and
+wakeup takes 4 to 5 s of CPU a clock. Two generators from gate delays were
+built in working copies. Neither has landed, because the whole-loop runs on
+them stop with 'timestep too small' at some corners.
 
-| Run | Result |
-|---|---|
-| clkgen_phases, typical | gap 2.7 ns, advances 2.0 ns |
-| clkgen_phases, slow | gap 4.8 ns, advances 3.4 ns |
-| clkgen_phases, fast | stopped with 'timestep too small' at node run in one version |
-| int1_step, fast, hold opening 2 ns after p1 falls | 0.254 % (row 0.2 %) |
-| int1_step, slow, same | 0.182 % |
-| wakeup, typical | stopped with 'timestep too small' at 0.70 ms, later at 1.51 ms, both about 20 ns after a falling clock edge; 398 accepted points and 2.3 s of CPU a clock up to the stop |
+## The second cut
 
-## What was learned
+hold and holdb move from the integrators into the generator, and each edge
+of the phases waits for the state it needs:
 
-- int2's sampling switch kicks v1 as p1 falls, and int1 must settle that
-  through Ci before hold opens. With hold opening 2 ns after p1 the
-  charge-transfer error rose to 0.22 % at typical and 0.25 % at fast. The
-  next cut delayed hold by 15 to 28 ns, which brings back one slow node.
-- That slow node must not cross the threshold of a plain inverter with a
-  slow ramp: in the whole loop such a crossing stopped the run. A
-  regenerative pull-down once the ramp starts was the next step.
-- The stops moved from the strobe (0.3 us after the rising edge) to the
-  falling edge, so fast edges alone did not cure them.
+- p1ab = NAND(clki, run, hold) and p2ab = NAND(clkn, run, hl), with hl the
+  inverse of hold, so a phase starts only once the hold gate has moved.
+- holdb = NAND(an, p2ab, p2l, run) with an = NAND(clkn, run, p1l), so hold
+  falls only once p1l has risen and rises only once p2a and p2 are low.
+- p1l follows p1 through a settling delay, because op-amp 1 must settle
+  the kick of int2's sampling switch on v1 before hold opens and C3 keeps
+  its input error.
+- p1b = NOR(p1a, d1b), with d1b p1a through two slow inverters, so p1 rises
+  one stage after p1a and falls about 2 ns after it. p2 follows p2a the
+  same way.
+- hl and p2l are inverters of L 1u, which keep the order of hold and p2 at
+  1 ns or more at fast. With run low, hold is low, so power-down opens
+  Ci's switch to inn as the sequencer clears run.
+
+clkgen_phases with a ramp as the settling delay (ns):
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| gap between the families | 3.9 | 6.3 | 2.8 |
+| p1a ahead of p1, p2a ahead of p2 | 2.35 | 3.81 | 1.67 |
+| p1 off to hold off | 25.6 | 39.6 | 19.2 |
+| hold off to p2 on | 1.7 | 2.6 | 1.3 |
+| p2 off to hold on | 1.7 | 2.5 | 1.2 |
+
+## What was run
+
+| Settling delay | int1_step (typical, slow, fast) | wakeup |
+|---|---|---|
+| Ramp on a long PMOS into a Schmitt trigger | stopped at the trigger's snap, whose inner nodes had no capacitance | not run |
+| None (1.0 to 2.2 ns from gates) | 0.256 % at fast with ngspice's default time-step control | typical ran through twice (2.2 to 2.5 s of CPU a clock); fast stopped at clock 121 |
+| Ramp into an inverter (L 0.5u) | 0.162, 0.173 and 0.159 % at reltol 1e-5 | stopped at clocks 29 to 75, 23 to 35 ns after a falling edge, as the ramp crossed |
+| Three inverters of L 6u (32 to 45 ns) | not run | typical ran through; fast stopped at clock 75; slow failed its start |
+
+- Without a settling delay the charge-transfer error breaks its row at fast,
+  so the delay stays. With the loose time-step control of the whole-loop
+  decks (trtol 50, chgtol 1e-13) int1_step read 0.172 % for the same cut,
+  so it misreads the error.
+- The wakeup runs that stopped without a ramp did so 1.5 ns after the
+  breakpoint at the start of a falling clock edge, before the edge had
+  reached the generator. The same point stopped runs at reltol 1e-3 (see
+  the design note on whole-loop transient runs).
+- In the runs that went through at typical, the clusters of time points at
+  each edge were about 8 ns long at about 17 points a nanosecond, and the
+  run cost 390 accepted points a clock against 720 with the RC chains.
 
 ## Status
 
-Open, and listed in signoff/pending. The RC-chain generator stays in the
-macro, and loop_tt is still too slow for CI.
+Open, listed in signoff/pending. The RC-chain generator stays in the macro.
+The next step is to find what stops the runs at the clock edge's
+breakpoint, on a reduced deck, before the generator is changed again.

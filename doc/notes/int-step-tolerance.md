@@ -28,10 +28,8 @@ offset bench's step a quarter too small (design note "int1 offset bench at
 reltol 1e-4"). At 1e-4 the charge-transfer error reads about 0.05 % high at
 fast, which is a quarter of the row.
 
-## Status
+## Fix
 
-Open. The deck is unchanged and still runs at 1e-4. It was not cut, because
-the figure it prints is not converged, and a deck at 1e-5 costs more than
-the present one. Moving the deck
-to 1e-5 changes the figure of a locked row, so it is left for the next design
-review together with the op-amp gain work on the same row.
+int1_step sets reltol 1e-5 in its deck. In a run of its own at each corner
+it gives 0.161, 0.177 and 0.147 % at typical, slow and fast, in 96 to 99 s
+of CPU, so its limit is 3 minutes.

@@ -38,3 +38,25 @@ generator's RC delay chain therefore sets about half of the time points and
 two thirds of the run time. A clock generator with fewer and faster delay
 stages is the next step, with a reduced test case of the stop for the
 simulator's maintainers.
+
+## Later findings
+
+These were run on working copies with the second clock generator from gate
+delays (design note "Clock generator from gate delays"), not on the macro as
+it stands.
+
+- cap_cmim is the kit's capacitor behind a 55 mOhm plate resistance, so
+  each unit adds an inner node. With cshunt, that node carries 0.1 fF
+  behind 55 mOhm, and an int1_step run that stopped at its first time point
+  ran through once cshunt was dropped (and once the resistance was left out
+  of a diagnostic copy of the cell). rshunt = 1e12 then kept the floating
+  sampling plates from stopping KLU runs.
+- 0.5 pF of decoupling on vcm, vrefp and vrefn inside each integrator cured
+  int1_step stops that named vcm.
+- reltol 1e-3 cut the cost to about 175 time points and 1.4 s of CPU a clock,
+  but every corner stopped, 1.5 ns after the breakpoint at the start of a
+  falling clock edge, where every retried step failed down to 6e-19 s. chgtol 1e-15 made the run go through but cost 3.6 s a
+  clock.
+- A ramp that crosses an inverter's threshold stopped runs as it crossed:
+  the step had grown to about 10 ns on the ramp and landed in the middle of
+  the inverter's transition.
