@@ -82,8 +82,8 @@ transistors stopped the long runs; the cells themselves are run on
 transistors by seq_cells. Active power therefore counts the analog blocks
 and the sequencer's output buffers, not its flip-flops.
 
-Run times on one core, from the CI run: wakeup took 26, 32 and 24 minutes of
-CPU at typical, slow and fast (278 clocks, 5 to 7 s a clock with the
+Run times on one core, from the clean-clone CI run of this configuration:
+wakeup took 24, 30 and 23 minutes of CPU at typical, slow and fast (278 clocks, 5 to 7 s a clock with the
 settling at every phase edge), so its limit is 60 minutes. wake_modes took 3.7 minutes at typical in a run
 of its own (signoff sim, 48 clocks). The block benches were timed one run at a
 time with `signoff sim -j 1` (user and system CPU of the whole call):
@@ -101,10 +101,10 @@ time with `signoff sim -j 1` (user and system CPU of the whole call):
 | seq_cells | 195 s | | | 5 |
 
 The block benches then take about 46 core-minutes over the CI
-configuration, 32 of them in int1_offset's 90 samples. The last CI run, before
-these cuts, took 52 minutes on 8 cores, over the 30 minutes
-aimed at, and more than the 150 core-minutes that a 2-core machine allows
-(listed in signoff/pending). The 2048-sample loop_tt
+configuration, 32 of them in int1_offset's 90 samples. The whole CI run took 42 minutes on 8 cores
+(52 minutes before these cuts), over the 30 minutes aimed at, and still more
+than the 150 core-minutes that a 2-core machine allows (listed in
+signoff/pending). The 2048-sample loop_tt
 record would take about three hours at that rate, so it is stopped in CI at
 20 minutes and listed; `make loop` runs it with a limit of four hours. Two
 clock generators from gate delays, meant to cut that cost, were tried and
