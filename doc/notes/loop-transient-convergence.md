@@ -60,3 +60,8 @@ it stands.
 - A ramp that crosses an inverter's threshold stopped runs as it crossed:
   the step had grown to about 10 ns on the ramp and landed in the middle of
   the inverter's transition.
+- On a reduced copy of that deck that stopped 1.5 ns after a falling
+  clock breakpoint, 50 fF on the clk pin or 20 ns clock edges let it run to
+  its end. The whole wakeup deck with 50 fF on clk still stopped, at typical
+  39 ns after a falling edge, as hold fell and p2 rose, and at slow its
+  start failed.
