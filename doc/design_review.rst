@@ -191,7 +191,7 @@ run that covers it.
        120 minutes on a 2-core machine.
      - serious
      - Open, listed in signoff/pending (ci_budget). wakeup has a 60-minute
-       limit, 1.5 times its slowest corner's 32 minutes of CPU. int1_offset
+       limit, twice its slowest corner's 30 minutes of CPU in the CI run. int1_offset
        runs two clocks after one reset clock (about 21 s a sample), and every
        block bench has a limit of at least 1.5 times its measured CPU.
      - The CI run's times in the README.

@@ -38,7 +38,7 @@ fast_1p32V_70C (bcs passives).
 | int1 charge-transfer error | < 0.2 % | 0.161 % | 0.177 % | 0.147 % | schematic, int1_step at reltol 1e-5 (design note "int1 charge-transfer error depends on reltol"); the row is stated on the extracted layout, which is not drawn yet |
 | op-amp 1 phase margin, worse phase | > 60 deg | 77.7 | 79.7 | 75.1 | schematic, int1_loop |
 | op-amp 2 phase margin, worse phase | > 60 deg | 87.0 | 87.9 | 86.1 | schematic, int2_loop |
-| int1 offset, mean -/+ 3 sigma, 30 samples | within 2 mV | -0.06 to 0.27 mV | -0.03 to 0.22 mV | -0.82 to -0.39 mV | schematic, int1_offset at reltol 1e-5, from `signoff sim` at each corner (design note "int1 offset bench at reltol 1e-4") |
+| int1 offset, mean -/+ 3 sigma, 30 samples | within 2 mV | -0.06 to 0.27 mV | -0.03 to 0.22 mV | -0.82 to -0.39 mV | schematic, int1_offset at reltol 1e-5 (design note "int1 offset bench at reltol 1e-4") |
 | bias start-up, release and supply ramp | < 10 us | 0.16 us | 0.18 us | 0.15 us | schematic, bias_start |
 | READY after release, wake = 7 | <= 16 clocks | 10 | 10 | 10 | schematic, wakeup |
 | ones-density, 256 cycles after READY, 0.2 V DC | 0.74 to 0.76 | 0.746 | 0.750 | 0.746 | schematic, wakeup |
