@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq deps test loop loop-inputs clean
+.PHONY: all netlists seq seq-bench seq-reset deps test loop loop-inputs clean
 
 all: netlists seq
 
@@ -29,6 +29,31 @@ build/seq/sumwake_seq.spice: rtl/sumwake_seq.sv scripts/synth_seq.tcl | build/se
 
 build/seq/sumwake_seq.vvp: rtl/sumwake_seq.sv | build/seq
 	iverilog -g2012 -o $@ $<
+
+# SEQUENCER BENCHES
+# Each runs on the RTL and on the synthesised netlist with the kit's cell
+# models. Icarus cannot read the cells' timing checks and says so on every
+# cell, so its messages go to a log.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+SEQ_CELL_MODELS := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+SEQ_TESTS := bench reset
+
+seq: $(SEQ_TESTS:%=build/seq/%_rtl.vvp) $(SEQ_TESTS:%=build/seq/%_cells.vvp)
+
+build/seq/%_rtl.vvp: rtl/sumwake_seq.sv rtl/sumwake_seq_%.sv | build/seq
+	iverilog -g2012 -o $@ $^
+
+build/seq/%_cells.vvp: build/seq/sumwake_seq.spice rtl/sumwake_seq_%.sv | build/seq
+	iverilog -g2012 -o $@ build/seq/sumwake_seq.v $(SEQ_CELL_MODELS) rtl/sumwake_seq_$*.sv \
+	    2> build/seq/$*_cells.log || { cat build/seq/$*_cells.log; exit 1; }
+
+seq-bench: build/seq/bench_rtl.vvp build/seq/bench_cells.vvp
+	vvp -n build/seq/bench_rtl.vvp
+	vvp -n build/seq/bench_cells.vvp
+
+seq-reset: build/seq/reset_rtl.vvp build/seq/reset_cells.vvp
+	vvp -n build/seq/reset_rtl.vvp
+	vvp -n build/seq/reset_cells.vvp
 
 build/seq:
 	mkdir -p $@
