@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq seq-bench seq-reset deps test loop loop-inputs clean
+.PHONY: all netlists seq seq-bench seq-reset seq-flow deps test loop loop-inputs clean
 
 all: netlists seq
 
@@ -54,6 +54,11 @@ seq-bench: build/seq/bench_rtl.vvp build/seq/bench_cells.vvp
 seq-reset: build/seq/reset_rtl.vvp build/seq/reset_cells.vvp
 	vvp -n build/seq/reset_rtl.vvp
 	vvp -n build/seq/reset_cells.vvp
+
+# The kit's stock OpenROAD flow, its DRC and the timing at slow and fast,
+# all in build/flow.
+seq-flow:
+	tclsh flow/run.tcl
 
 build/seq:
 	mkdir -p $@
