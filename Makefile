@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq seq-bench seq-reset seq-flow deps test loop loop-inputs clean
+.PHONY: all netlists seq seq-bench seq-reset seq-flow layout-rules deps test loop loop-inputs clean
 
 all: netlists seq
 
@@ -62,6 +62,13 @@ seq-flow:
 
 build/seq:
 	mkdir -p $@
+
+# LAYOUT RULES
+# LU.b and the wide-line spacing rules on one GDS: make layout-rules GDS=path
+PYTHON_EXE ?= python3
+layout-rules:
+	@test -n "$(GDS)" || { echo "layout-rules needs GDS=path"; exit 1; }
+	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
 
 # SET-UP
 # Debian packages that the benches and tests call, installed where missing.
