@@ -63,9 +63,11 @@ def lu_two(cell, layout, reverse):
         box(cell, layout, ACTIV, left, 0, left + length, 1)
 
 
-def m1_close(cell, layout):
-    box(cell, layout, LAYERS["M1"], 0, 0, 0.5, 5)
-    box(cell, layout, LAYERS["M1"], 0.7, 0, 0.9, 5)
+def pair(layer, first, second):
+    def draw(cell, layout):
+        box(cell, layout, LAYERS[layer], *first)
+        box(cell, layout, LAYERS[layer], *second)
+    return draw
 
 
 def m1_notch(cell, layout):
@@ -81,40 +83,20 @@ def m1_two(cell, layout, reverse):
         box(cell, layout, LAYERS["M1"], left + 0.5 + space, 0, left + 0.7 + space, 5)
 
 
-def m1_both_wide(cell, layout):
-    box(cell, layout, LAYERS["M1"], 0, 0, 0.5, 5)
-    box(cell, layout, LAYERS["M1"], 0.7, 0, 1.2, 5)
-
-
-def m3_close(cell, layout):
-    box(cell, layout, LAYERS["M3"], 0, 0, 0.5, 5)
-    box(cell, layout, LAYERS["M3"], 0.72, 0, 0.92, 5)
-
-
-def m2_huge(cell, layout):
-    box(cell, layout, LAYERS["M2"], 0, 0, 12, 12)
-    box(cell, layout, LAYERS["M2"], 12.5, 0, 13, 12)
-
-
-def tm2_close(cell, layout):
-    box(cell, layout, LAYERS["TM2"], 0, 0, 6, 60)
-    box(cell, layout, LAYERS["TM2"], 10.5, 0, 13, 60)
-
-
 CASES = {
     "clean": clean,
     "lu_far": lu_far,
     "lu_partial": lu_partial,
     "lu_two": lambda cell, layout: lu_two(cell, layout, False),
     "lu_two_reversed": lambda cell, layout: lu_two(cell, layout, True),
-    "m1_close": m1_close,
+    "m1_close": pair("M1", (0, 0, 0.5, 5), (0.7, 0, 0.9, 5)),
     "m1_notch": m1_notch,
-    "m1_both_wide": m1_both_wide,
+    "m1_both_wide": pair("M1", (0, 0, 0.5, 5), (0.7, 0, 1.2, 5)),
     "m1_two": lambda cell, layout: m1_two(cell, layout, False),
     "m1_two_reversed": lambda cell, layout: m1_two(cell, layout, True),
-    "m3_close": m3_close,
-    "m2_huge": m2_huge,
-    "tm2_close": tm2_close,
+    "m3_close": pair("M3", (0, 0, 0.5, 5), (0.72, 0, 0.92, 5)),
+    "m2_huge": pair("M2", (0, 0, 12, 12), (12.5, 0, 13, 12)),
+    "tm2_close": pair("TM2", (0, 0, 6, 60), (10.5, 0, 13, 60)),
 }
 
 
