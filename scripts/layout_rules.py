@@ -70,7 +70,9 @@ def circle(radius):
 # LU.B
 # Derivations as in the kit's rule deck: PWell is everywhere outside NWell and
 # the PWell block, N+ Activ is Activ without pSD or the nSD block, and a
-# substrate tie is P+ Activ in PWell.
+# substrate tie is P+ Activ in PWell. The kit's deck flags an N+ area only
+# when none of it is within reach, while every part beyond 20 um is flagged
+# here.
 def latchup(layout, top):
     dbu = layout.dbu
     chip = db.Region(top.bbox())
@@ -91,7 +93,9 @@ def latchup(layout, top):
 # growing back. Each spot where a wide part faces metal closer than the rule,
 # over a run above the limit, is one violation, and the closest space found
 # is returned beside the count. Two wide lines face each other both ways, so
-# the markers are merged before counting.
+# the markers are merged before counting. On the test layouts the kit's deck
+# did not flag two wide Metal1 lines 0.2 um apart, and it checks TM2.bR only
+# among its recommended rules.
 def wide_spacing(metal, dbu, width, run, space):
     half = round(width / 2 / dbu)
     wide = metal.sized(-half).sized(half) & metal
