@@ -1,4 +1,4 @@
-// Self-checking testbench of the wake-up sequence: every wake value, pd in every state and on either clock phase.
+// Self-checking testbench of the wake-up sequence.
 `timescale 1ns / 1ps
 
 // The sequencer is tested on its own unless SUMWAKE_MODEL is defined. Then
