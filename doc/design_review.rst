@@ -123,28 +123,23 @@ run that covers it.
        time points at the taps of the clock generator's RC delay chains, so
        the 2048-sample loop_tt record cannot run in CI.
      - serious
-     - sumwake_clkgen is rebuilt from gate delays. Each rising edge brings
-       one cluster of switching about 8 ns long and each falling edge two
-       (the second one 19 to 40 ns later, once a ramp has crossed, so that
-       op-amp 1 settles before hold opens). The project rows on the clock
-       state the order the integrators need, 1 ns at every step and 15 ns
-       from p1 off to hold off. The rows of 50 ns gap and 20 ns advance were
-       the RC chains' own delays. reltol 1e-3 was tried again and stopped
-       the runs at falling clock edges, so reltol stays at 1e-4 (doc/notes,
-       clock generator from gate delays).
-     - clkgen_phases at every corner; wakeup CPU a clock in the README;
-       loop_sndr_transistors.
+     - Open. A second generator from gate delays, with hold made inside it,
+       passes clkgen_phases and int1_step at every corner and cut wakeup to
+       about 390 time points a clock at typical, but its wakeup runs stopped
+       with 'timestep too small' at fast and slow. reltol 1e-3 stopped every
+       corner at a falling clock edge (doc/notes, clock generator from gate
+       delays).
+     - loop_sndr_transistors, listed in signoff/pending.
    * - R8a
      - With a short advance, a hold gate in the integrators takes about as
        long as the advance of p2a over p2, so Ci's two switches overlap and
        short C3; one gate delay of overlap raised the charge-transfer error
        from 0.13 % to 0.31 %.
      - serious
-     - hold and holdb come from the clock generator. p2ab waits for hold to
-       be low, and holdb for p2a and p2 to be low, so the order is
-       structural.
-     - clkgen_phases at every corner (project rows clock_hold_before_p2 and
-       clock_p2_before_hold, at least 1 ns).
+     - Open, with R8: hold is to be made in the clock generator, and p2
+       started only once hold has fallen. Both cuts from gate delays did so.
+     - clkgen_phases (time from hold off to p2 on), once the new generator
+       lands.
    * - R8b
      - The ones-density over 256 cycles cannot show a few wrong decisions,
        because the loop corrects them.
@@ -159,7 +154,9 @@ run that covers it.
      - serious
      - Open: op-amp 1 gain of at least 70 dB without more capacitance on
        inn, for at most 0.1 % on the schematic.
-     - int1_step at every corner (0.158, 0.174 and 0.196 % in the CI run).
+     - int1_step at every corner. At reltol 1e-5, which the deck now sets
+       because 1e-4 misread the error at fast by 0.05 %, it gives 0.161,
+       0.177 and 0.147 %.
    * - R9a
      - A cascoded first stage at slow, 1.08 V, 0 C leaves the input device
        and its cascode about 0.25 V to share.
@@ -171,7 +168,9 @@ run that covers it.
      - sumwake_comp is a StrongARM-type latch, not the Lewis-Gray comparator
        of the specification.
      - minor
-     - Open, listed in signoff/pending.
+     - Open, listed in signoff/pending. A Lewis-Gray cut passes comp_decide
+       at every corner, but the whole loop on it stopped at clock 53 (doc/notes,
+       Lewis-Gray comparator, first cut).
      - comp_decide at every corner.
    * - R11
      - int1_loop and int2_loop copy the integrators' devices around a
@@ -192,7 +191,7 @@ run that covers it.
        120 minutes on a 2-core machine.
      - serious
      - Open, listed in signoff/pending (ci_budget). wakeup has a 60-minute
-       limit, 1.5 times its slowest corner's 32 minutes of CPU. int1_offset
+       limit, twice its slowest corner's 30 minutes of CPU in the CI run. int1_offset
        runs two clocks after one reset clock (about 21 s a sample), and every
        block bench has a limit of at least 1.5 times its measured CPU.
      - The CI run's times in the README.
