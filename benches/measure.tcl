@@ -5,7 +5,8 @@ namespace eval ::sumwake::measure {
     namespace export read_table column edges sample_at bits density count_edges \
         average peak_excursion fft hann sndr power_spectrum load_vectors \
         run_setting report bits_after wakeup_figures loop_sndr run_folder \
-        decision_counts phase_end_peak mode_figures first_after deadband
+        decision_counts phase_end_peak mode_figures first_after deadband \
+        stack_margin
 }
 
 # TABLE INPUT
@@ -586,4 +587,44 @@ proc ::sumwake::measure::run_folder {} {
         error "measure: SIGNOFF_DIR does not name a run folder"
     }
     return $::env(SIGNOFF_DIR)
+}
+
+# SATURATION MARGIN
+
+# Smallest Vds less Vdsat over the named devices, from "stack NAME VDS VDSAT"
+# lines of a run log, in volts. Every device must appear exactly once with two
+# numbers, so a lost or garbled line is an error rather than a better margin.
+proc ::sumwake::measure::stack_margin {text devices} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[lindex $fields 0] ne "stack"} continue
+        if {[llength $fields] != 4} {
+            error "measure: stack line needs a name and two numbers: $line"
+        }
+        lassign $fields -> name vds vdsat
+        foreach value [list $vds $vdsat] {
+            if {![string is double -strict $value]} {
+                error "measure: stack $name: not a number: $value"
+            }
+        }
+        if {[dict exists $found $name]} {
+            error "measure: stack $name appears twice"
+        }
+        dict set found $name [expr {$vds - $vdsat}]
+    }
+    set worst {}
+    foreach name $devices {
+        if {![dict exists $found $name]} {
+            error "measure: no stack line for $name"
+        }
+        set margin [dict get $found $name]
+        if {$worst eq "" || $margin < [lindex $worst 1]} {
+            set worst [list $name $margin]
+        }
+    }
+    if {$worst eq ""} {
+        error "measure: no stacked devices named"
+    }
+    return $worst
 }

@@ -35,6 +35,28 @@ save v(out) v(inn) vamp#branch vprobe#branch
 op
 let idd_ua = 1e6*(-vamp#branch + vprobe#branch)
 print idd_ua
+
+* FIRST-STAGE STACK
+* PSP gives vds and vdss of a PMOS as positive numbers too.
+let vds = @n.xamp.xm5.nsg13_lv_nmos[vds]
+let vdsat = @n.xamp.xm5.nsg13_lv_nmos[vdss]
+echo stack m5 $&vds $&vdsat
+let vds = @n.xamp.xm1.nsg13_lv_nmos[vds]
+let vdsat = @n.xamp.xm1.nsg13_lv_nmos[vdss]
+echo stack m1 $&vds $&vdsat
+let vds = @n.xamp.xm2.nsg13_lv_nmos[vds]
+let vdsat = @n.xamp.xm2.nsg13_lv_nmos[vdss]
+echo stack m2 $&vds $&vdsat
+let vds = @n.xamp.xm1c.nsg13_lv_nmos[vds]
+let vdsat = @n.xamp.xm1c.nsg13_lv_nmos[vdss]
+echo stack m1c $&vds $&vdsat
+let vds = @n.xamp.xm2c.nsg13_lv_nmos[vds]
+let vdsat = @n.xamp.xm2c.nsg13_lv_nmos[vdss]
+echo stack m2c $&vds $&vdsat
+let vds = @n.xamp.xm4.nsg13_lv_pmos[vds]
+let vdsat = @n.xamp.xm4.nsg13_lv_pmos[vdss]
+echo stack m4 $&vds $&vdsat
+
 ac dec 40 1 1g
 let gain = -v(out)/v(inn)
 let gmag = db(gain)
