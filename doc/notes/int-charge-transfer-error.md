@@ -31,6 +31,7 @@ shrank.
 
 ## Status
 
-Open. With A near 60 dB the row holds at typical with no margin. A first stage
-with more gain and no more input capacitance (a cascoded input pair, or a
-gain-boosted load) is the likely fix, at the cost of headroom at 1.08 V.
+Closed on the schematic. With op-amp 1 cascoded (design note "Op-amp gain
+limited by the NMOS drain conductance") the gain is 80 to 85 dB, and int1_step
+at reltol 1e-5 gives 0.0097, 0.0224 and 0.0034 % at typical, slow and fast.
+The row is stated on the extracted layout, which is not drawn yet.

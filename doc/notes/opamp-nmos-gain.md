@@ -1,10 +1,14 @@
-# Op-amp gain short of 60 dB
+# Op-amp gain limited by the NMOS drain conductance
 
 ## What failed
 
 The first cut of sumwake_opamp (input pair L 1 um, tail and sink L 2 um, PMOS
 loads L 1 um) gave 55 dB open-loop gain at typical, against 60 dB planned.
-Each stage gave about 28 dB.
+Each stage gave about 28 dB. Longer devices brought it to 60.5 dB at typical
+and 59.9 dB at slow_1p08V_0C, but int1_step then gave 0.161, 0.177 and
+0.147 % at typical, slow and fast. That is close to the specification's
+0.2 % before extraction adds capacitance on inn, so we wanted at least 70 dB
+and at most 0.1 % on the schematic.
 
 ## Cause
 
@@ -14,13 +18,51 @@ The sg13_lv NMOS has a low output resistance even at long channel. At 0.5 to
 loads alone changed almost nothing, because the NMOS drain conductance of the
 input pair and of the current sink dominates both stages.
 
-## Fix
+An input pair at L 4 um adds 1.4 dB, but its gate capacitance on inn costs
+more charge-transfer accuracy than the gain returns (design note "int1
+charge-transfer error at the 0.2 % limit"), so it was not kept.
 
-- Input pair L 2 um (W 12 um), which stays inside the tail headroom at 1.08 V
-  slow 0 C (tail at about 0.25 V).
+## First fix
+
+- Input pair L 2 um (W 12 um).
 - Bias diode, tail and output sink at L 8 um, sink W 64 um for 4x.
-- PMOS load and output device at L 2 um.
 
-The gain is now 60.5 dB at typical and 59.9 dB at slow_1p08V_0C (opamp_open).
-An input pair at L 4 um adds 1.4 dB but its gate capacitance on inn costs
-more charge-transfer accuracy than the gain returns, so it was not kept.
+## Second fix
+
+The first stage is cascoded, so its output resistance is set by the PMOS
+mirror. The input pair and everything else on inn are unchanged.
+
+- NMOS cascodes M1C and M2C (L 2 um, W 12 um) sit between the input pair and
+  the mirror.
+- The mirror load is W 8 um at L 1 um (it was W 2 um at L 2 um), so it runs in
+  weak inversion and leaves nd at 0.69 V at slow_1p08V_0C. The output device
+  follows at 8 times, W 64 um.
+- The cascode gate vcasc is the drain of a diode MCR (L 5 um, W 0.25 um) whose
+  source is the tail itself, so vcasc follows the input common mode. MPS, half
+  of M3 with its gate on nd, feeds it 0.25 uA, and one more finger of the tail
+  sink (M5B) takes that current back, so the pair keeps its 1 uA.
+- M15 pulls vcasc to vss in power-down.
+
+opamp_open prints the smallest Vds less Vdsat (PSP's vdss) of the tail, the
+input pair, the cascodes and the mirror's output device as sat_margin_mv. The
+project row opamp1_saturation holds it at 50 mV or more, and opamp1_gain now
+asks for 80 dB. The crossings were run with `--at temp=70` on slow and
+`--at temp=0` on fast.
+
+| Corner | gain_db | sat_margin_mv | int1_loop pm_deg | int2_loop pm_deg | int1_step cte_pct |
+|---|---|---|---|---|---|
+| typ_1p20V_27C | 83.0 | 72.5 (M2) | 83.9 | 88.5 | 0.0097 % |
+| slow_1p08V_0C | 84.6 | 64.7 (M2) | 85.7 | 89.6 | 0.0224 % |
+| fast_1p32V_70C | 80.1 | 92.7 (M2) | 81.0 | 87.2 | 0.0034 % |
+| ss, 1.08 V, 70 C | 81.4 | 68.7 (M2C) | 84.1 | 88.6 | not run |
+| ff, 1.32 V, 0 C | 83.4 | 59.8 (M2) | 82.5 | 88.1 | not run |
+
+Before the change the phase margins were 77.7, 79.7 and 75.1 degrees in
+int1_loop and 87.0, 87.9 and 86.1 degrees in int2_loop at typical, slow and
+fast.
+
+In the opamp_open deck the op-amp draws 7.08 uA at typical with its bias
+diode (6.81 uA before). A copy of that deck with ib2 (0.5 uA) in place of ib1
+gives op-amp 2 3.65 uA (3.52 uA before) and 84.6 dB. At that current MCR's
+shift is smaller, and M2 of op-amp 2 keeps only 30 mV at ff 1.32 V 0 C in
+that copy. Op-amp 2 has no saturation row of its own.
