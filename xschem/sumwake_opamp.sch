@@ -41,19 +41,31 @@ C {lab_pin.sym} -120 -390 0 0 {name=l67 lab=d2}
 C {lab_pin.sym} -120 -420 0 1 {name=l68 lab=vss}
 T {matched to M1C} -200 -380 0 0 0.15 0.15 {}
 
-T {CASCODE BIAS} -1060 -600 0 0 0.3 0.3 {}
+T {CASCODE BIAS} -1340 -600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1000 -520 0 0 {name=MPS l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -980 -550 0 0 {name=l69 lab=avdd}
-C {lab_pin.sym} -1020 -520 0 0 {name=l70 lab=nd}
+C {lab_pin.sym} -1020 -520 0 0 {name=l70 lab=vpc}
 C {lab_pin.sym} -980 -490 0 0 {name=l71 lab=vcasc}
 C {lab_pin.sym} -980 -520 0 1 {name=l72 lab=avdd}
-T {half of M3: 0.25 uA into MCR} -1060 -470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -380 0 0 {name=MCR l=5u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to MPD} -1060 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1280 -520 0 0 {name=MPD l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -1260 -550 0 0 {name=l85 lab=avdd}
+C {lab_pin.sym} -1300 -520 0 0 {name=l86 lab=vpc}
+C {lab_pin.sym} -1260 -490 0 0 {name=l87 lab=vpc}
+C {lab_pin.sym} -1260 -520 0 1 {name=l88 lab=avdd}
+T {Fed from the bias, not from nd, because the first stage carries no current until vcasc is up} -1340 -470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1280 -220 0 0 {name=M5C l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -1260 -250 0 0 {name=l89 lab=vpc}
+C {lab_pin.sym} -1300 -220 0 0 {name=l90 lab=ibias}
+C {lab_pin.sym} -1260 -190 0 0 {name=l91 lab=vss}
+C {lab_pin.sym} -1260 -220 0 1 {name=l92 lab=vss}
+T {one finger of M8: 0.25 uA} -1340 -170 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -380 0 0 {name=MCR l=5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 -410 0 0 {name=l73 lab=vcasc}
 C {lab_pin.sym} -1020 -380 0 0 {name=l74 lab=vcasc}
 C {lab_pin.sym} -980 -350 0 0 {name=l75 lab=tail}
 C {lab_pin.sym} -980 -380 0 1 {name=l76 lab=vss}
-T {Its source is the tail itself, so vcasc follows the input common mode. L 5u, W 0.25u: its Vgs exceeds M1C's by about M1's Vds, which is balanced against M1C's at ss 70 C and ff 0 C} -1060 -340 0 0 0.15 0.15 {}
+T {Its source is the tail itself, so vcasc follows the input common mode. L 5u, W 0.3u: its Vgs exceeds M1C's by about M1's Vds, which is balanced against M1C's at ss 70 C and ff 0 C} -1060 -340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1000 -220 0 0 {name=M5B l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 -250 0 0 {name=l77 lab=tail}
 C {lab_pin.sym} -1020 -220 0 0 {name=l78 lab=ibias}
@@ -155,3 +167,9 @@ C {lab_pin.sym} 520 -240 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 480 -240 0 0 {name=l83 lab=pd}
 C {lab_pin.sym} 520 -210 0 0 {name=l84 lab=vss}
 T {pd: cascode gates to vss} 460 -190 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 -270 0 0 {name=l93 lab=avdd}
+C {lab_pin.sym} 620 -240 0 0 {name=l94 lab=pdb}
+C {lab_pin.sym} 660 -210 0 0 {name=l95 lab=vpc}
+C {lab_pin.sym} 660 -240 0 1 {name=l96 lab=avdd}
+T {pd: MPD gate to avdd} 600 -190 0 0 0.15 0.15 {}
