@@ -33,5 +33,5 @@ shrank.
 
 Closed on the schematic. With op-amp 1 cascoded (design note "Op-amp gain
 limited by the NMOS drain conductance") the gain is 80 to 85 dB, and int1_step
-at reltol 1e-5 gives 0.0097, 0.0224 and 0.0034 % at typical, slow and fast.
+at reltol 1e-5 gives 0.0092, 0.0228 and 0.0043 % at typical, slow and fast.
 The row is stated on the extracted layout, which is not drawn yet.

@@ -25,9 +25,11 @@ while the wide cascode in weak inversion loses it. M1's Vds therefore grew by
 - The mirror went to W 8 um, which lifted nd by 25 to 32 mV at slow, at ss
   1.08 V 70 C and at ff 1.32 V 0 C.
 - MCR was swept over W 0.15 to 1 um and L 2 to 8 um at typical, slow, fast,
-  ss 1.08 V 70 C and ff 1.32 V 0 C. L 5 um, W 0.25 um gives the largest
-  smallest margin of those tried: 59.8 mV at ff 1.32 V 0 C (M2) and 68.7 mV at
-  ss 1.08 V 70 C (M2C).
+  ss 1.08 V 70 C and ff 1.32 V 0 C. Once MPS was fed from the bias (design
+  note "Cascoded op-amp dead after power-down release") the sweep was run
+  again around the best size. L 5 um, W 0.3 um gives the largest smallest
+  margin of those tried: 64.9 mV at slow (M2), 70.1 mV at ss 1.08 V 70 C
+  (M2C) and 66.3 mV at ff 1.32 V 0 C (M2), in opamp_open.
 
 The project row opamp1_saturation holds the smallest margin at 50 mV or more
 at the three corners.

@@ -37,11 +37,13 @@ mirror. The input pair and everything else on inn are unchanged.
 - The mirror load is W 8 um at L 1 um (it was W 2 um at L 2 um), so it runs in
   weak inversion and leaves nd at 0.69 V at slow_1p08V_0C. The output device
   follows at 8 times, W 64 um.
-- The cascode gate vcasc is the drain of a diode MCR (L 5 um, W 0.25 um) whose
-  source is the tail itself, so vcasc follows the input common mode. MPS, half
-  of M3 with its gate on nd, feeds it 0.25 uA, and one more finger of the tail
-  sink (M5B) takes that current back, so the pair keeps its 1 uA.
-- M15 pulls vcasc to vss in power-down.
+- The cascode gate vcasc is the drain of a diode MCR (L 5 um, W 0.3 um) whose
+  source is the tail itself, so vcasc follows the input common mode. MPS
+  feeds it 0.25 uA, mirrored from one finger of the bias diode (M5C into
+  MPD), and one more finger of the tail sink (M5B) takes that current back,
+  so the pair keeps its 1 uA (design note "Cascoded op-amp dead after
+  power-down release").
+- M15 pulls vcasc to vss and M16 pulls MPD's gate to avdd in power-down.
 
 opamp_open prints the smallest Vds less Vdsat (PSP's vdss) of the tail, the
 input pair, the cascodes and the mirror's output device as sat_margin_mv. The
@@ -51,18 +53,18 @@ asks for 80 dB. The crossings were run with `--at temp=70` on slow and
 
 | Corner | gain_db | sat_margin_mv | int1_loop pm_deg | int2_loop pm_deg | int1_step cte_pct |
 |---|---|---|---|---|---|
-| typ_1p20V_27C | 83.0 | 72.5 (M2) | 83.9 | 88.5 | 0.0097 % |
-| slow_1p08V_0C | 84.6 | 64.7 (M2) | 85.7 | 89.6 | 0.0224 % |
-| fast_1p32V_70C | 80.1 | 92.7 (M2) | 81.0 | 87.2 | 0.0034 % |
-| ss, 1.08 V, 70 C | 81.4 | 68.7 (M2C) | 84.1 | 88.6 | not run |
-| ff, 1.32 V, 0 C | 83.4 | 59.8 (M2) | 82.5 | 88.1 | not run |
+| typ_1p20V_27C | 83.1 | 74.9 (M2) | 84.5 | 89.4 | 0.0092 % |
+| slow_1p08V_0C | 84.8 | 64.9 (M2) | 86.2 | 90.3 | 0.0228 % |
+| fast_1p32V_70C | 80.2 | 96.0 (M2) | 81.7 | 88.3 | 0.0043 % |
+| ss, 1.08 V, 70 C | 81.5 | 70.1 (M2C) | 84.7 | 89.3 | not run |
+| ff, 1.32 V, 0 C | 83.5 | 66.3 (M2) | 83.3 | 89.1 | not run |
 
 Before the change the phase margins were 77.7, 79.7 and 75.1 degrees in
 int1_loop and 87.0, 87.9 and 86.1 degrees in int2_loop at typical, slow and
 fast.
 
-In the opamp_open deck the op-amp draws 7.08 uA at typical with its bias
+In the opamp_open deck the op-amp draws 7.40 uA at typical with its bias
 diode (6.81 uA before). A copy of that deck with ib2 (0.5 uA) in place of ib1
-gives op-amp 2 3.65 uA (3.52 uA before) and 84.6 dB. At that current MCR's
-shift is smaller, and M2 of op-amp 2 keeps only 30 mV at ff 1.32 V 0 C in
-that copy. Op-amp 2 has no saturation row of its own.
+gives op-amp 2 3.82 uA (3.52 uA before) and 84.7 dB. At that current MCR's
+shift is smaller, and M2 of op-amp 2 keeps 38 mV at ff 1.32 V 0 C and 43 mV
+at slow_1p08V_0C in that copy. Op-amp 2 has no saturation row of its own.
