@@ -1,0 +1,3 @@
+* no title line
+v1 a 0 1
+.end

@@ -1,0 +1,263 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches model.tcl]
+namespace import ::sumwake::model::*
+
+set cases [file join $root tests cases]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# Inverting amplifier of gain -1 about vcm whose output bends as tanh, with
+# the scale low below vcm and high above it. Its incremental gain falls to
+# 0.98 where tanh is sqrt(0.02), so at 0.1414 of each scale.
+proc tanh_sweep {vcm low high {from 0.0} {to 1.2} {step 0.002}} {
+    set inputs {}
+    set outputs {}
+    for {set x $from} {$x <= $to + 1e-12} {set x [expr {$x + $step}]} {
+        set drive [expr {$x - $vcm}]
+        if {$drive > 0} {
+            set out [expr {$vcm - $low * tanh($drive / $low)}]
+        } else {
+            set out [expr {$vcm + $high * tanh(-$drive / $high)}]
+        }
+        lappend inputs $x
+        lappend outputs $out
+    }
+    return [list $inputs $outputs]
+}
+
+# Default parameters of the model for the end-to-end cases: the planned
+# capacitor ratios and no noise.
+proc planned {} {
+    return [dict create gain1 0.25 leak1 2.5e-4 offset1 0.0 gain2 0.5 dac_gain2 0.25 leak2 5e-4 \
+        low1 -0.45 high1 0.45 low2 -0.45 high2 0.45 threshold 0.0 noise1 0.0 noise2 0.0]
+}
+
+# DECKS
+
+test deck-text {the title stays first, the header and cells follow, ROOT is filled in} -body {
+    set text [deck_text [file join $root benches model comp.sp] /h/header.spice /h/cells.spice /project]
+    set lines [split $text \n]
+    list [lindex $lines 0] [lindex $lines 1] [lindex $lines 2]
+} -result {{sumwake model parameters: comparator decision threshold} {.include /h/header.spice} {.include /h/cells.spice}}
+
+test deck-root {$ROOT in a deck becomes the project's root} -body {
+    set text [deck_text [file join $root benches opamp_open.sp] h n /project]
+    list [string match {*.include /project/build/xschem/sumwake_int1.spice*} $text] [string match {*$ROOT*} $text]
+} -result {1 0}
+
+test deck-missing {a missing deck is an error} -body {
+    deck_text [file join $cases no_such_deck.sp] h n r
+} -returnCodes error -match glob -result {model: no deck*}
+
+test deck-no-title {a deck whose first line is a comment is an error} -body {
+    deck_text [file join $cases deck_no_title.sp] h n r
+} -returnCodes error -match glob -result {*title line*}
+
+# FIGURES
+
+test figures-good {figures are read by name, the last value printed wins} -body {
+    set figures [read_figures [file join $cases model_figures.log] {step1_a_mv comp_y_0}]
+    list [dict get $figures step1_a_mv] [dict get $figures comp_y_0]
+} -result {-12.4513 1.2}
+
+test figures-missing {a figure the log does not print is an error} -body {
+    read_figures [file join $cases model_figures.log] {step2_a_mv}
+} -returnCodes error -match glob -result {*prints no step2_a_mv}
+
+test figures-garbled {a figure that is not a number is an error} -body {
+    read_figures [file join $cases model_figures_garbled.log] {step1_a_mv}
+} -returnCodes error -match glob -result {*not a number}
+
+test figures-nan {nan is not a figure} -body {
+    read_figures [file join $cases model_figures_garbled.log] {step1_b_mv}
+} -returnCodes error -match glob -result {*not a number}
+
+test figures-no-log {a missing log is an error} -body {
+    read_figures [file join $cases no_such.log] {x}
+} -returnCodes error -match glob -result {model: no log*}
+
+# STEPS
+
+test int1-gain {0.2 % charge-transfer error reads as a gain of 0.2495} -body {
+    set gain [expr {0.25 * 0.998}]
+    format %.6f [int1_gains [expr {$gain * (0.35 - 0.4)}] [expr {$gain * (0.05 - 0.4)}] 0.35 0.05]
+} -result 0.249500
+
+test int1-gain-order {the two runs in either order give the same gain} -body {
+    set gain 0.249
+    format %.6f [int1_gains [expr {$gain * (0.05 - 0.4)}] [expr {$gain * (0.35 - 0.4)}] 0.05 0.35]
+} -result 0.249000
+
+test int1-gain-sign {a step that falls with the input is an error} -body {
+    int1_gains -0.0875 -0.0125 0.35 0.05
+} -returnCodes error -match glob -result {*not positive}
+
+test int1-gain-one-input {steps at one input are an error} -body {
+    int1_gains 0.01 0.01 0.2 0.2
+} -returnCodes error -match glob -result {*no gain}
+
+proc int2_steps {gain dacGain offset} {
+    list [expr {$gain * 0.3 - $dacGain * 0.4 + $offset}] [expr {$gain * 0.1 - $dacGain * 0.4 + $offset}] \
+        [expr {$gain * -0.3 + $dacGain * 0.4 + $offset}]
+}
+
+test int2-gains {gain, DAC gain and offset come apart} -body {
+    lassign [int2_steps 0.499 0.2495 1.3e-4] a b c
+    set result [int2_gains $a $b $c 0.3 0.1 -0.3 0.4 -0.4]
+    list [format %.5f [dict get $result gain]] [format %.5f [dict get $result dac_gain]] \
+        [format %.6f [dict get $result offset]]
+} -result {0.49900 0.24950 0.000130}
+
+test int2-dac-double {Cd2 of twice its size reads as twice the DAC gain} -body {
+    lassign [int2_steps 0.5 0.5 0.0] a b c
+    format %.4f [dict get [int2_gains $a $b $c 0.3 0.1 -0.3 0.4 -0.4] dac_gain]
+} -result 0.5000
+
+test int2-one-reference {steps at one reference are an error} -body {
+    int2_gains 0.05 -0.05 0.05 0.3 0.1 -0.3 0.4 0.4
+} -returnCodes error -match glob -result {*do not separate*}
+
+# SWING
+
+test swing-limits {limits at 0.1414 of unequal scales below and above vcm} -body {
+    lassign [tanh_sweep 0.6 2.0 3.0 0.0 1.2] inputs outputs
+    lassign [::sumwake::model::swing_limits $inputs $outputs 0.6] low high
+    list [near $low [expr {-0.14142 * 2.0}] 0.004] [near $high [expr {0.14142 * 3.0}] 0.004]
+} -result {1 1}
+
+test swing-limits-swapped {the scales swapped give the limits swapped} -body {
+    lassign [tanh_sweep 0.6 3.0 2.0 0.0 1.2] inputs outputs
+    lassign [::sumwake::model::swing_limits $inputs $outputs 0.6] low high
+    list [near $low [expr {-0.14142 * 3.0}] 0.004] [near $high [expr {0.14142 * 2.0}] 0.004]
+} -result {1 1}
+
+test swing-reversed {a falling sweep gives the same limits} -body {
+    lassign [tanh_sweep 0.6 2.0 3.0 0.0 1.2] inputs outputs
+    lassign [::sumwake::model::swing_limits [lreverse $inputs] [lreverse $outputs] 0.6] low high
+    list [near $low -0.2828 0.004] [near $high 0.4243 0.004]
+} -result {1 1}
+
+test swing-short {a sweep that never leaves the linear range is an error} -body {
+    lassign [tanh_sweep 0.6 2.0 3.0 0.5 0.7] inputs outputs
+    ::sumwake::model::swing_limits $inputs $outputs 0.6
+} -returnCodes error -match glob -result {*ends before*}
+
+test swing-ragged {more inputs than outputs is an error} -body {
+    ::sumwake::model::swing_limits {0 1 2 3 4 5 6 7 8 9 10} {0 1 2} 0.6
+} -returnCodes error -match glob -result {*swing sweep*}
+
+# COMPARATOR
+
+test threshold-known {y high from the fourth level puts the threshold half a step below it} -body {
+    format %.4f [expr {1e3 * [comparator_threshold {0 0.01 0 1.2 1.19} -2e-3 1e-3 1.2]}]
+} -result 0.5000
+
+test threshold-negative {a crossing early in the staircase gives a negative threshold} -body {
+    format %.4f [expr {1e3 * [comparator_threshold {0 1.2 1.2 1.2 1.2} -2e-3 1e-3 1.2]}]
+} -result -1.5000
+
+test threshold-inverted {y falling as the input rises is an error} -body {
+    comparator_threshold {1.2 1.2 0 0 0} -2e-3 1e-3 1.2
+} -returnCodes error -match glob -result {*do not cross once*}
+
+test threshold-twice {decisions that cross twice are an error} -body {
+    comparator_threshold {0 1.2 0 1.2 1.2} -2e-3 1e-3 1.2
+} -returnCodes error -match glob -result {*do not cross once*}
+
+test threshold-never {decisions that never cross are an error} -body {
+    comparator_threshold {0 0 0 0 0} -2e-3 1e-3 1.2
+} -returnCodes error -match glob -result {*do not cross once*}
+
+test threshold-undecided {an output between the rails is an error} -body {
+    comparator_threshold {0 0 0.6 1.2 1.2} -2e-3 1e-3 1.2
+} -returnCodes error -match glob -result {*between the rails*}
+
+# NOISE
+
+test noise-int1 {Ci's noise counts through 1 / gain} -body {
+    lassign [sampled_noise {cs 90e-6 c3 0.0 ci 25e-6} {cs 0 cd 0 c3 0 ci 0} 0.25 0.5 0.25] first second
+    list [format %.2f [expr {1e6 * $first}]] [format %.2f [expr {1e6 * $second}]]
+} -result {134.54 0.00}
+
+test noise-int2 {Cd2's noise counts through dac gain / gain} -body {
+    lassign [sampled_noise {cs 0 c3 0 ci 0} {cs 0 cd 100e-6 c3 0 ci 0} 0.25 0.5 0.25] first second
+    format %.2f [expr {1e6 * $second}]
+} -result 50.00
+
+test noise-missing {a missing noise total is an error} -body {
+    sampled_noise {cs 0 c3 0} {cs 0 cd 0 c3 0 ci 0} 0.25 0.5 0.25
+} -returnCodes error -match glob -result {*noise of ci is missing}
+
+test inband-white {80 uV a clock at OSR 64 leaves 10 uV in band} -body {
+    format %.3f [expr {1e6 * [inband_noise 80e-6 0.0 0.25 64]}]
+} -result 10.000
+
+test inband-shaped {1 mV at int2 reaches the input shaped by 1 - 1/z over gain1} -body {
+    format %.2f [expr {1e6 * [inband_noise 0.0 1e-3 0.25 64]}]
+} -result 14.17
+
+test inband-no-band {osr 0 is an error} -body {
+    inband_noise 1e-6 1e-6 0.25 0
+} -returnCodes error -match glob -result {*no band*}
+
+# RECORDS
+
+test bits-good {bits read as a list} -body {
+    read_bits [file join $cases model_bits_good.txt] 4
+} -result {1 0 1 1}
+
+test bits-count {a short record is an error} -body {
+    read_bits [file join $cases model_bits_good.txt] 8
+} -returnCodes error -match glob -result {*4 bits, 8 expected}
+
+test bits-garbled {a value other than 0 or 1 is an error} -body {
+    read_bits [file join $cases model_bits_garbled.txt] 4
+} -returnCodes error -match glob -result {*not a bit}
+
+test delta-orders {the difference of densities is the same in both orders} -body {
+    list [density_delta 0.75 0.7421875] [density_delta 0.7421875 0.75]
+} -result {0.0078125 0.0078125}
+
+test delta-range {a density outside 0 to 1 is an error} -body {
+    density_delta 0.75 1.5
+} -returnCodes error -match glob -result {*not a share}
+
+# MODEL IN ICARUS
+
+test model-dc-density {0.2 V dc gives a ones-density of 0.75} -body {
+    set folder [makeDirectory model_run]
+    lassign [run_model $folder $root [planned] 1 1.2 0.2 0.0 64 1024] bits edges
+    list [near [::sumwake::measure::density $bits] 0.75 0.004] $edges
+} -result {1 10}
+
+test model-dc-negative {-0.2 V dc gives 0.25, so the loop's sign is right} -body {
+    set folder [makeDirectory model_run]
+    lassign [run_model $folder $root [planned] 1 1.2 -0.2 0.0 64 1024] bits edges
+    near [::sumwake::measure::density $bits] 0.25 0.004
+} -result 1
+
+test model-sndr {the planned loop without noise gives 68 to 72 dB on the 0.2 V sine} -body {
+    set folder [makeDirectory model_run]
+    lassign [run_model $folder $root [planned] 1 1.2 0.2 [expr {25 * 64e3 / 8192}] 256 8192] bits
+    set figure [::sumwake::measure::sndr [lmap bit $bits {expr {2.0 * $bit - 1.0}}] 25 64]
+    expr {$figure > 68.0 && $figure < 72.0}
+} -result 1
+
+test model-cs2-double {int2 with twice its input gain loses more than 10 dB} -body {
+    set folder [makeDirectory model_run]
+    set parameters [dict replace [planned] gain2 1.0]
+    lassign [run_model $folder $root $parameters 1 1.2 0.2 [expr {25 * 64e3 / 8192}] 256 8192] bits
+    expr {[::sumwake::measure::sndr [lmap bit $bits {expr {2.0 * $bit - 1.0}}] 25 64] < 60.0}
+} -result 1
+
+test model-missing-parameter {a parameter left out stops the model} -body {
+    set folder [makeDirectory model_run]
+    run_model $folder $root [dict remove [planned] noise2] 1 1.2 0.2 0.0 64 256
+} -returnCodes error -match glob -result {*sumwake_noise2 is missing*}
+
+cleanupTests
