@@ -7,9 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq deps test loop loop-inputs clean
+.PHONY: all netlists seq model deps test loop loop-inputs sweep clean
 
-all: netlists seq
+all: netlists seq model
 
 netlists: $(NETLISTS)
 
@@ -31,6 +31,18 @@ build/seq/sumwake_seq.vvp: rtl/sumwake_seq.sv | build/seq
 	iverilog -g2012 -o $@ $<
 
 build/seq:
+	mkdir -p $@
+
+# REAL-NUMBER MODEL
+# The model bench builds its own copy in each run folder; this one checks
+# that the sources compile.
+MODEL_SOURCES := model/sumwake_model_tb.sv model/sumwake_model.sv rtl/sumwake_seq.sv
+model: build/model/sumwake_model_tb.vvp
+
+build/model/sumwake_model_tb.vvp: $(MODEL_SOURCES) | build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+build/model:
 	mkdir -p $@
 
 # SET-UP
@@ -62,6 +74,16 @@ loop: deps all
 loop-inputs: deps all
 	signoff sim signoff/record/loop_inputs.toml loop_inputs --corner typ_1p20V_27C,slow_1p08V_0C \
 	    --at case=1,2,3,4 -j 8 | tee build/loop_inputs.log
+
+# MODEL SNDR AGAINST INPUT LEVEL
+# The model bench at each corner, then -80 to 0 dBFS on the model with each
+# corner's parameters, outside CI.
+SWEEP_RUN := build/sweep
+sweep: deps all
+	-signoff sim signoff/sumwake.toml model --corner typ_1p20V_27C,slow_1p08V_0C,fast_1p32V_70C \
+	    --out $(SWEEP_RUN) -j 2 | tee build/sweep.log
+	mkdir -p doc/plots
+	tclsh benches/model_sweep.tcl $(SWEEP_RUN) doc/plots/model_sweep.txt doc/plots/model_sweep.png
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 namespace eval ::sumwake::model {
     namespace export deck_text read_figures int1_gains int2_gains swing_limits \
         comparator_threshold sampled_noise inband_noise model_parameters \
-        plusargs read_bits density_delta prepare_folder run_ngspice run_blocks \
+        plusargs read_plusargs read_bits density_delta prepare_folder run_ngspice run_blocks \
         run_model block_decks
     variable here [file dirname [file normalize [info script]]]
 }
@@ -252,6 +252,30 @@ proc ::sumwake::model::plusargs {parameters seed} {
     }
     lappend arguments "+sumwake_seed=$seed"
     return $arguments
+}
+
+# Parameters back from a file of plusargs as the model bench writes them,
+# one +sumwake_NAME=VALUE a line. The seed line is left out.
+proc ::sumwake::model::read_plusargs {path} {
+    if {![file readable $path]} {
+        error "model: no parameter file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    set parameters [dict create]
+    foreach line $lines {
+        if {![regexp {^\+sumwake_(\w+)=(\S+)$} $line -> name value] || ![string is double -strict $value]} {
+            error "model: $path: '$line' is not a parameter"
+        }
+        if {$name ne "seed"} {
+            dict set parameters $name $value
+        }
+    }
+    if {[dict size $parameters] == 0} {
+        error "model: $path holds no parameter"
+    }
+    return $parameters
 }
 
 # RECORDS

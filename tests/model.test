@@ -205,6 +205,21 @@ test inband-no-band {osr 0 is an error} -body {
     inband_noise 1e-6 1e-6 0.25 0
 } -returnCodes error -match glob -result {*no band*}
 
+# PARAMETER FILE
+
+test plusargs-round-trip {parameters written as plusargs read back, without the seed} -body {
+    set path [makeFile [join [plusargs {gain1 0.2496 threshold -0.0005} 7] \n] model_args.txt]
+    read_plusargs $path
+} -result {gain1 0.2496 threshold -0.0005}
+
+test plusargs-garbled {a line that is not a plusarg is an error} -body {
+    read_plusargs [file join $cases model_args_garbled.txt]
+} -returnCodes error -match glob -result {*is not a parameter}
+
+test plusargs-missing {a missing parameter file is an error} -body {
+    read_plusargs [file join $cases no_such_args.txt]
+} -returnCodes error -match glob -result {model: no parameter file*}
+
 # RECORDS
 
 test bits-good {bits read as a list} -body {

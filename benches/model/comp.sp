@@ -1,8 +1,10 @@
 sumwake model parameters: comparator decision threshold
 * The input steps from vcm - 8 mV to vcm + 8 mV in 1 mV steps, one strobe a
-* step, and y is read just before the next strobe. The strobe runs at 1 MHz
-* from a source, which is enough for a static threshold.
-.param per=1u
+* step, and y is read just before the next strobe. The strobe comes from a
+* source at the clock's 64 kHz and high for half the period, as from the
+* clock generator. At 1 MHz the decisions at fast and 70 C followed the
+* previous ones, because the latch's source nodes are not reset.
+.param per=15.625u
 .param first=-8m
 .param step=1m
 
@@ -44,16 +46,19 @@ cy y 0 30f
 cyb yb 0 30f
 
 * KLU, as in comp_decide: with SPARSE the idle SR latch jumped at unrelated
-* edges.
-.options klu
+* edges. At reltol 1e-4 the decisions at fast and 70 C did not follow the
+* input (0 0 1 1 1 0 1 0 0 1 0 0 0 0 1 1 1 from -8 to +8 mV), because the
+* error allowed on the latch nodes is as large as the imbalance that a mV
+* leaves there. At 1e-5 they cross once.
+.options klu reltol=1e-5
 
 .control
 set num_threads=1
 save v(y) v(strobe)
-tran 5n 17.5u
+tran 5n 273.5u 0 100n
 let k = 0
 while k < 17
-  let t = (k + 1.45)*1u
+  let t = (k + 1.45)*15.625u
   meas tran level find v(y) at=$&t
   echo "comp_y_$&k = $&level"
   let k = k + 1
