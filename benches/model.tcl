@@ -31,10 +31,33 @@ proc ::sumwake::model::deck_text {deck header netlist root {includes {}}} {
     foreach include $includes {
         lappend text ".include $include"
     }
-    foreach line [lrange $lines 1 end] {
-        lappend text [string map [list {$ROOT} $root] $line]
-    }
+    lappend text {*}[project_lines [lrange $lines 1 end] $root]
     return [join $text \n]
+}
+
+# Lines of a deck with $ROOT filled in. A project file that they include is
+# written in its place, because ngspice does not fill in $ROOT inside it (the
+# sequencer's d_cosim wrapper names its Icarus build so).
+proc ::sumwake::model::project_lines {lines root {depth 0}} {
+    if {$depth > 8} {
+        error "model: project includes nest more than 8 deep"
+    }
+    set result {}
+    foreach line $lines {
+        if {[regexp -nocase {^\s*\.include\s+\$ROOT/(\S+)\s*$} $line -> relative]} {
+            set path [file join $root $relative]
+            if {![file readable $path]} {
+                error "model: no included file $path"
+            }
+            set handle [open $path r]
+            set included [split [read $handle] \n]
+            close $handle
+            lappend result "* from $relative" {*}[project_lines $included $root [expr {$depth + 1}]]
+        } else {
+            lappend result [string map [list {$ROOT} $root] $line]
+        }
+    }
+    return $result
 }
 
 # Figures printed as "name = number" in an ngspice log. A name printed more
@@ -341,7 +364,8 @@ proc ::sumwake::model::run_ngspice {folder name text} {
     set handle [open $log r]
     set output [read $handle]
     close $handle
-    foreach pattern {{^Error} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: }} {
+    foreach pattern {{^Error} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: }
+            {Unable to open} {mismatched XSPICE}} {
         if {[regexp -line -nocase $pattern $output]} {
             error "model: ngspice $name reports an error (see $log)"
         }

@@ -46,9 +46,19 @@ test deck-text {the title stays first, the header and cells follow, ROOT is fill
 } -result {{sumwake model parameters: comparator decision threshold} {.include /h/header.spice} {.include /h/cells.spice}}
 
 test deck-root {$ROOT in a deck becomes the project's root} -body {
-    set text [deck_text [file join $root benches opamp_open.sp] h n /project]
-    list [string match {*.include /project/build/xschem/sumwake_int1.spice*} $text] [string match {*$ROOT*} $text]
+    set text [deck_text [file join $cases deck_root.sp] h n /project]
+    list [string match {*file="/project/tests/cases/wave.txt"*} $text] [string match {*$ROOT*} $text]
 } -result {1 0}
+
+test deck-include {a project include is written in place with ROOT filled in} -body {
+    set text [deck_text [file join $cases deck_include.sp] h n $root]
+    list [string match "*sim_args=\\\[\"$root/build/seq/x.vvp\"\\\]*" $text] [string match {*$ROOT*} $text] \
+        [regexp -line {^\.include.*deck_included} $text]
+} -result {1 0 0}
+
+test deck-include-missing {a project include that is missing is an error} -body {
+    deck_text [file join $cases deck_include.sp] h n /no/such/root
+} -returnCodes error -match glob -result {model: no included file*}
 
 test deck-missing {a missing deck is an error} -body {
     deck_text [file join $cases no_such_deck.sp] h n r

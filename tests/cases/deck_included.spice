@@ -1,0 +1,2 @@
+* included part
+.model seq d_cosim sim_args=["$ROOT/build/seq/x.vvp"]

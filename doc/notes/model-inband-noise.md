@@ -1,0 +1,34 @@
+# In-band noise over the stretch row
+
+## What failed
+
+The model bench estimates the in-band input-referred noise at 35.9, 30.9
+and 42.0 uV rms at typical, slow and fast, against the stretch row's 30 uV
+and the 24 uV of the noise budget. The model's SNDR, with that noise in the
+loop, is 67.8, 67.3 and 67.3 dB, under the 68 dB stretch row. The same
+record with no noise gives 68.8 dB at typical.
+
+## Cause
+
+At typical the totals of .noise across each capacitor, referred to vin,
+are per clock:
+
+| Source | Per clock | In band |
+|---|---|---|
+| Cs1, phase 1 | 97 uV | 12.1 uV |
+| C3 of int1, phase 1 (op-amp 1 and the switches) | 176 uV | 22.0 uV |
+| Ci1 charge from phase 2, through 1 / b1 | 200 uV | 25.0 uV |
+| int2, all of it, shaped by int1 | 422 uV | 6.0 uV |
+
+The budget counted C3 at its kT/C of 91 uV and op-amp 1 at 12 uV in band.
+The op-amp's wideband noise is sampled twice, onto C3 in phase 1 and onto
+Ci1 at the end of phase 2, and reaches the input through 1 / b1 = 4 in
+phase 2, so op-amp 1 is about three quarters of the noise. At fast the
+noise rises with the bandwidth of the op-amp.
+
+## Fix
+
+None yet. Less op-amp 1 noise bandwidth (more Cc, or a lower unity-gain
+frequency within the settling budget) or a larger input pair gm for the
+same current would cut the two op-amp terms. Cs1 and C3 at twice their
+size would take the kT/C terms down by 3 dB at twice the load.
