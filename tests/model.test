@@ -215,6 +215,26 @@ test inband-no-band {osr 0 is an error} -body {
     inband_noise 1e-6 1e-6 0.25 0
 } -returnCodes error -match glob -result {*no band*}
 
+# PARAMETERS
+
+proc block_figures {} {
+    return [dict create step1_a_mv -12.5 step1_b_mv -87.5 step2_a_mv 50.0 step2_b_mv -50.0 \
+        step2_c_mv -50.0 opamp1_gain_db 60.0 opamp2_gain_db 40.0 offset_mv 0.1 \
+        int1_cs_uv 90.0 int1_c3_uv 0.0 int1_ci_uv 25.0 int2_cs_uv 0.0 int2_cd_uv 0.0 \
+        int2_c3_uv 0.0 int2_ci_uv 0.0 low1 -0.5 high1 0.45 low2 -0.52 high2 0.47 threshold 5e-4]
+}
+
+test parameters-known {block figures of the planned loop give its parameters} -body {
+    set parameters [model_parameters [block_figures]]
+    lmap name {gain1 gain2 dac_gain2 leak1 leak2 offset1 noise1 noise2 low1 high2 threshold} {
+        format %.5g [dict get $parameters $name]
+    }
+} -result {0.25 0.5 0.25 0.00025 0.005 0.0001 0.00013454 0 -0.5 0.47 0.0005}
+
+test parameters-missing {a block figure left out is an error} -body {
+    model_parameters [dict remove [block_figures] opamp2_gain_db]
+} -returnCodes error -match glob -result {*opamp2_gain_db*}
+
 # PARAMETER FILE
 
 test plusargs-round-trip {parameters written as plusargs read back, without the seed} -body {
