@@ -5,7 +5,8 @@
 The model bench estimates the in-band input-referred noise at 35.9, 30.9
 and 42.0 uV rms at typical, slow and fast, against the stretch row's 30 uV
 and the 24 uV of the noise budget. The model's SNDR, with that noise in the
-loop, is 67.8, 67.3 and 67.3 dB, under the 68 dB stretch row. The same
+loop, is 67.8, 68.2 and 67.3 dB, so typical and fast miss the 68 dB stretch
+row. The same
 record with no noise gives 68.8 dB at typical.
 
 ## Cause
