@@ -23,16 +23,16 @@ xbias2 avdd vss pd ib1b ib2b sumwake_bias
 
 * PHASE 1, CS AND C3 SAMPLING
 * ports p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb
-xs1 avdd vss vin vrefp vrefn vcm out1s hi vss hi vss vss hi vss hi vss hi vss hi vss hi ib1a pd sumwake_int1
+xs1 avdd vss vin vrefp vrefn vcm out1s hi vss hi vss vss hi vss hi hi vss vss hi vss hi vss hi ib1a pd sumwake_int1
 ls1 out1s xs1.inn 1e6
-xs2 avdd vss vin vrefp vrefn vcm out2s hi vss hi vss vss hi vss hi vss hi vss hi vss hi ib2a pd sumwake_int2
+xs2 avdd vss vin vrefp vrefn vcm out2s hi vss hi vss vss hi vss hi hi vss vss hi vss hi vss hi ib2a pd sumwake_int2
 ls2 out2s xs2.inn 1e6
 
 * PHASE 2, CHARGE TRANSFER WITH Y = 1
-xt1 avdd vss vin vrefp vrefn vcm out1t vss hi vss hi hi vss hi vss hi vss vss hi vss hi ib1b pd sumwake_int1
+xt1 avdd vss vin vrefp vrefn vcm out1t vss hi vss hi hi vss hi vss vss hi hi vss vss hi vss hi ib1b pd sumwake_int1
 lt1 out1t xt1.inn 1e6
 lt1x xt1.x vcm 1e6
-xt2 avdd vss vin vrefp vrefn vcm out2t vss hi vss hi hi vss hi vss hi vss vss hi vss hi ib2b pd sumwake_int2
+xt2 avdd vss vin vrefp vrefn vcm out2t vss hi vss hi hi vss hi vss vss hi hi vss vss hi vss hi ib2b pd sumwake_int2
 lt2 out2t xt2.inn 1e6
 lt2x xt2.x vcm 1e6
 

@@ -55,11 +55,11 @@ vyb2 yb2src 0 pwl(0 0 {10.75*per} 0 {10.75*per+20n} {vdd})
 ryb2 yb2src yb2 1k
 
 * BLOCKS
-xclk avdd vss clk run p1 p1b p1a p1ab p2 p2b p2a p2ab strobe sumwake_clkgen
+xclk avdd vss clk run p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb strobe sumwake_clkgen
 xdac avdd vss p2 y yb dp dpb dn dnb sumwake_dac
 xbias avdd vss pd ib1 ib2 sumwake_bias
-xint1 avdd vss vin vrefp vrefn vcm v1 p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb ib1 pd sumwake_int1
-xint2 avdd vss v1 vrefp vrefn vcm v2 p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb ib2 pd sumwake_int2
+xint1 avdd vss vin vrefp vrefn vcm v1 p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb dp dpb dn dnb rst rstb ib1 pd sumwake_int1
+xint2 avdd vss v1 vrefp vrefn vcm v2 p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb dp dpb dn dnb rst rstb ib2 pd sumwake_int2
 cstrobe strobe vss 10f
 cv2 v2 vss 5f
 
@@ -69,7 +69,7 @@ cv2 v2 vss 5f
 xbiasm avdd vss pd ib1m ib2m sumwake_bias
 xdiodem ib1m ib1m vss vss sg13_lv_nmos w=16u l=8u ng=4
 xdacm avdd vss p2 y2 yb2 dp2 dpb2 dn2 dnb2 sumwake_dac
-xint2m avdd vss vin2 vrefp vrefn vcm v2m p1 p1b p1a p1ab p2 p2b p2a p2ab dp2 dpb2 dn2 dnb2 rst2 rstb2 ib2m pd sumwake_int2
+xint2m avdd vss vin2 vrefp vrefn vcm v2m p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb dp2 dpb2 dn2 dnb2 rst2 rstb2 ib2m pd sumwake_int2
 cv2m v2m vss 5f
 
 * int1's step is about 0.1 mV off in a 75 mV difference, which reltol 1e-4
