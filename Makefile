@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq seq-bench seq-reset seq-flow layout-rules model deps test loop loop-inputs sweep clean
+.PHONY: all netlists seq seq-bench seq-reset seq-flow layout-rules model deps test loop loop-inputs crossings sweep clean
 
 all: netlists seq model
 
@@ -121,6 +121,17 @@ sweep: deps all
 	    --out $(SWEEP_RUN) -j 2 | tee build/sweep.log
 	mkdir -p doc/plots
 	tclsh benches/model_sweep.tcl $(SWEEP_RUN) doc/plots/model_sweep.txt doc/plots/model_sweep.png
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of supply, temperature and the
+# passives' corners, outside CI. The results go into doc/crossings.rst.
+CROSSINGS := ss_1p08V_70C,ff_1p08V_70C,ff_1p32V_0C,ss_bcs_1p08V_0C,ff_wcs_1p32V_70C
+CROSSING_BENCHES := bias_start opamp_open opamp_start int1_loop int2_loop int1_step comp_decide clkgen_phases dac_select
+crossings: deps all
+	rm -f build/crossings.log
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/record/crossings.toml $$bench --corner $(CROSSINGS) -j 2 \
+	        --out build/crossings/$$bench | tee -a build/crossings.log; done
 
 clean:
 	rm -rf build
