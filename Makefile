@@ -7,7 +7,8 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq seq-bench seq-reset seq-flow layout-rules model deps test loop loop-inputs crossings sweep clean
+.PHONY: all netlists seq seq-bench seq-reset seq-flow layout-rules model deps test loop loop-inputs crossings sweep \
+    model-spectrum wakeup-plot clean
 
 all: netlists seq model
 
@@ -121,6 +122,29 @@ sweep: deps all
 	    --out $(SWEEP_RUN) -j 2 | tee build/sweep.log
 	mkdir -p doc/plots
 	tclsh benches/model_sweep.tcl $(SWEEP_RUN) doc/plots/model_sweep.txt doc/plots/model_sweep.png
+
+# MODEL SPECTRUM
+# The model bench at typical, then the spectrum of its record. MODEL_RUN may
+# name the corner folder of an earlier model bench run instead.
+MODEL_RUN ?=
+MODEL_SPECTRUM_RUN := $(or $(MODEL_RUN),build/model_spectrum/spec/model/typ_1p20V_27C)
+model-spectrum: deps all
+ifeq ($(MODEL_RUN),)
+	signoff sim signoff/sumwake.toml model --corner typ_1p20V_27C --out build/model_spectrum -j 1 \
+	    | tee build/model_spectrum.log
+endif
+	mkdir -p doc/plots
+	tclsh scripts/plot_model_spectrum.tcl $(MODEL_SPECTRUM_RUN) doc/plots/model_spectrum.png \
+	    "sumwake real-number model, $(notdir $(MODEL_SPECTRUM_RUN))"
+
+# WAKE-UP PLOT
+# From the wakeup.dat of a wakeup bench run, which CI does not keep:
+# make wakeup-plot WAKEUP_DAT=path WAKEUP_TITLE="..."
+WAKEUP_TITLE ?= sumwake wake-up from power-down, wakeup bench
+wakeup-plot: deps
+	@test -n "$(WAKEUP_DAT)" || { echo "wakeup-plot needs WAKEUP_DAT=path"; exit 1; }
+	mkdir -p doc/plots
+	tclsh scripts/plot_wakeup.tcl $(WAKEUP_DAT) doc/plots/wakeup.png "$(WAKEUP_TITLE)"
 
 # CROSSINGS
 # Each block's shortest bench at the crossings of supply, temperature and the

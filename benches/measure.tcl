@@ -3,7 +3,7 @@ package provide sumwake::measure 1.0
 
 namespace eval ::sumwake::measure {
     namespace export read_table column edges sample_at bits density count_edges \
-        average peak_excursion fft hann sndr power_spectrum load_vectors \
+        average peak_excursion fft hann sndr power_spectrum spectrum_dbfs load_vectors \
         run_setting report bits_after wakeup_figures loop_sndr run_folder \
         decision_counts phase_end_peak mode_figures first_after deadband \
         stack_margin
@@ -272,6 +272,24 @@ proc ::sumwake::measure::power_spectrum {samples} {
         lappend power [expr {$re * $re + $im * $im}]
     }
     return $power
+}
+
+# Frequency and level in dBFS of every bin above DC of a Hann-windowed
+# record of rate samples a second. A full-scale sine puts (n/4)^2 into its
+# peak bin, so it reads 0 dBFS there.
+proc ::sumwake::measure::spectrum_dbfs {samples rate} {
+    set count [llength $samples]
+    set fullScale [expr {($count / 4.0) ** 2}]
+    set rows {}
+    set k 0
+    foreach value [power_spectrum $samples] {
+        if {$k > 0} {
+            lappend rows [list [expr {$k * double($rate) / $count}] \
+                [expr {10 * log10(max($value, 1e-30) / $fullScale)}]]
+        }
+        incr k
+    }
+    return $rows
 }
 
 # SNDR in dB over the band [0, n / (2 osr)] bins. The signal takes its bin and
