@@ -33,3 +33,13 @@ None yet. Less op-amp 1 noise bandwidth (more Cc, or a lower unity-gain
 frequency within the settling budget) or a larger input pair gm for the
 same current would cut the two op-amp terms. Cs1 and C3 at twice their
 size would take the kT/C terms down by 3 dB at twice the load.
+
+## With the cascoded op-amp 1
+
+The model bench was run again at each corner once op-amp 1 had its
+cascoded first stage (`signoff sim signoff/sumwake.toml model --corner
+CORNER`, one corner a run). The noise estimate is 36.1, 30.3 and 43.1 uV rms
+at typical, slow and fast, so the stretch row is still missed at every
+corner. The SNDR is 69.96, 69.19 and 68.03 dB, which meets the 68 dB stretch
+row at every corner. The noise estimate hardly moved, while the SNDR rose by
+0.7 to 2.2 dB. The table above has not been remade for the new op-amp.
