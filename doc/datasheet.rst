@@ -88,8 +88,8 @@ Pins
      - dvdd
      - High once the integrators have left reset after a release
 
-The benches drive the pins as follows, and every figure below holds for
-these conditions.
+The benches of the whole macro (powerdown, wakeup, wake_modes and loop_tt)
+drive and load the pins as follows.
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +102,8 @@ these conditions.
    * - vin
      - Source through 1 kOhm
    * - clk
-     - 0.2 ns edges, 0 to dvdd
+     - Kit buffer (sg13g2_buf_4) over 20 fF of wiring, in the whole-loop
+       decks. powerdown drives it through 5 ns edges
    * - pd, wake[2:0]
      - Through 1 kOhm from dvdd or the source
    * - y, ready
@@ -195,8 +196,8 @@ floating gate. The analog supply then draws leakage only.
 Wake-up
 ~~~~~~~
 
-The bias starts as soon as pd falls. The release passes a two-flop
-synchroniser before anything else moves. On the second rising clk edge
+The bias starts as soon as pd falls, while the release passes the
+sequencer's two-flop synchroniser. On the second rising clk edge
 after release, run rises and the reset switches across Ci1 and Ci2 close,
 so the first phase is whole and falls inside reset, and the bias has had a
 full clock period to settle. After wake + 1 more edges the reset switches
