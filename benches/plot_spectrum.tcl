@@ -32,7 +32,7 @@ close $handle
 # PLOT
 set script [string map [list @png@ $pngFile @data@ $dataFile @sndr@ [format %.1f $figure] @n@ $count \
         @title@ $title] {
-set terminal pngcairo size 720,420 font ",10"
+set terminal pngcairo noenhanced size 720,420 font ",10"
 set output "@png@"
 set logscale x
 set xrange [10:32000]

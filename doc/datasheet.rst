@@ -250,9 +250,10 @@ rises.
    :alt: clk, pd, ready, y, v1 and v2 around power-down release
 
    Wake-up from power-down at 0.2 V DC input, wake = 7, from the wakeup.dat
-   of a wakeup bench run at slow_1p08V_0C with an earlier cut of op-amp 1
-   (schematic). Dashed lines mark the release and ready. Made with
-   ``make wakeup-plot WAKEUP_DAT=... WAKEUP_TITLE=...``.
+   of a wakeup bench run at typ_1p20V_27C in the CI configuration, on the
+   schematic. Dashed lines mark the release and ready. Made with
+   ``make wakeup-plot WAKEUP_DAT=RUN/spec/wakeup/typ_1p20V_27C/wakeup.dat``
+   and the title as its WAKEUP_TITLE.
 
 Results
 -------

@@ -26,7 +26,7 @@ close $handle
 # Logic traces are stacked 1.5 apart in the upper panel.
 set script [string map [list @png@ $pngPath @data@ $plotData @title@ $title \
         @ready@ [format %.2f $readyUs] @from@ [lindex $rows 0 0] @to@ [lindex $rows end 0]] {
-set terminal pngcairo size 760,520 font ",10"
+set terminal pngcairo noenhanced size 760,520 font ",10"
 set output "@png@"
 set multiplot layout 2,1 title "@title@"
 set xrange [@from@:@to@]
