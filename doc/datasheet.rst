@@ -120,9 +120,9 @@ delays, each with an advanced copy (p1a, p2a) that opens the switches on the
 virtual-ground side first, so the injected charge does not depend on the
 signal. It also makes the hold gate, which keeps each Ci on its op-amp's
 input whenever phase 2 is off, gaps included, so the op-amp loop is never
-open. Each edge waits for the state it needs: hold falls only after a
-settling delay from p1 and before p2 rises, and rises only once p2a and p2
-are low, so Ci's two switches never overlap and C3 is never shorted. The
+open. Each edge waits for the state it needs. hold falls only after a
+settling delay from p1 and before p2 rises, and it rises only once p2a and
+p2 are low, so Ci's two switches never overlap and C3 is never shorted. The
 strobe rises with p1, once int2 has settled in its phase-1 loop.
 
 .. list-table::
@@ -260,9 +260,9 @@ Results
 
 The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, 0 C, wcs
 passives) and fast (ff, 1.32 V, 70 C, bcs passives). Each figure names its
-source: the model (the real-number model with parameters from the block
-decks of the same corner), the schematic (transistor level, with junction
-areas and estimated wire loads) or the extracted layout.
+source, which is the model (the real-number model with parameters from the
+block decks of the same corner), the schematic (transistor level, with
+junction areas and estimated wire loads) or the extracted layout.
 
 Cells that read CI are filled in from the clean-clone CI run of the
 configurations in signoff (``signoff run signoff/sumwake.toml``, and
@@ -536,9 +536,9 @@ above rest on.
 Sequencer logic
 ~~~~~~~~~~~~~~~
 
-The sequencer's logic rows run without process corners: its benches run in
-Icarus, and its flow times its own slow and fast corners from the kit's
-Liberty files.
+The sequencer's logic rows run without process corners, because its
+benches run in Icarus and its flow times its own slow and fast corners from
+the kit's Liberty files.
 
 .. list-table::
    :header-rows: 1
