@@ -60,6 +60,7 @@ clkgen_phases with a ramp as the settling delay (ns):
 
 ## Status
 
-Open, listed in signoff/pending. The RC-chain generator stays in the macro.
-The next step is to find what stops the runs at the clock edge's
-breakpoint, on a reduced deck, before the generator is changed again.
+Landed with a fourth settling delay: two inverters of L 6u, then three
+inverters of falling length (L 1.5u, 0.5u, 0.13u), so that no slow ramp
+drives a minimum gate directly (design note on whole-loop transient runs).
+int1_step gave 0.162, 0.173 and 0.157 % on it with the former op-amp.

@@ -65,3 +65,47 @@ it stands.
   its end. The whole wakeup deck with 50 fF on clk still stopped, at typical
   39 ns after a falling edge, as hold fell and p2 rose, and at slow its
   start failed.
+
+## Cause
+
+A copy of the slow wakeup run that stopped at clock 63 saved every node for
+the last microsecond. The last accepted steps were 1.0 to 2.0 ns long, on
+the ramp of the settling delay, and the delay's output moved 0.6 V in five
+of them. The stop came as that ramp crossed the threshold of a
+minimum-length NAND, which switches in a few tens of picoseconds: one step
+had to take the gate across its whole transition. When Newton fails there,
+ngspice halves the step and starts again from the last failed iterate. The
+kit's PSP devices are compiled models (OSDI), which ngspice evaluates at
+that iterate with no prediction from the device's own history, so every
+retry started from the same bad point down to 6e-19 s. An operating point
+that failed the same way showed NaN on vcm and vrefp.
+
+The same pattern covers the earlier stops: a slow edge into a fast gate with
+no breakpoint to cut the step. The RC chains' taps fed the strobe (the
+stops 0.3 to 0.44 us after the rising edge), the ramp variants fed the hold
+gate, and the clock at the pin rose in 5 ns through 1 kOhm into the
+generator's first gate.
+
+A short reproducer (the fast corner stopped at 0.195 ms, 36 s of CPU) ran
+through under the default sparse solver where KLU stopped, and the slow run
+stopped at clock 201 under the sparse solver. The solver changes where the
+runs stop, not whether they can.
+
+## Fix
+
+- The settling delay keeps two inverters of L 6u and then sharpens the ramp
+  in steps (L 1.5u, 0.5u, then minimum length), so each stage switches over
+  several of the steps that the stage before it forces.
+- The clock reaches the pin from a kit buffer (sg13g2_buf_4) driven by a
+  source with 0.2 ns edges, over 20 fF of wiring, so every clock edge starts
+  at a breakpoint with a short step.
+- The whole-loop decks start from zero node voltages (uic), with the
+  floating sampling plates at vcm and the SR latch in one state, because
+  the operating point in power-down failed at slow.
+- The sparse solver replaces KLU in these decks.
+
+On the generator of the design note "Clock generator from gate delays",
+with the former op-amp, wakeup then ran its 278 clocks at fast (buffered
+clock and the new settling delay, from an operating point, 2.5 s of CPU a
+clock) and at slow (all four changes, 2.8 s a clock), with every decision
+right.
