@@ -12,8 +12,11 @@ vcp vcp 0 {vdd/2+0.01}
 * clk rises at 2 us + k T. run starts low, rises mid phase 1, falls mid phase 1
 * (cycle 6), rises late in phase 1 (cycle 8) and falls mid phase 2 (cycle 10).
 .param per=15.625u
-vclks clks 0 pulse(0 {vdd} 2u 10n 10n {per/2-10n} {per})
-rclk clks clk 2k
+* The clock reaches the pin from a kit buffer over 20 fF of wiring, as in the
+* whole-loop decks.
+vclks clks 0 pulse(0 {vdd} 2u 0.2n 0.2n {per/2-0.2n} {per})
+xclkbuf clk clks avdd 0 sg13g2_buf_4
+xwclk clk 0 cparasitic c=20f
 vruns runs 0 pwl(0 0 5u 0 5.01u {vdd} 99.75u {vdd} 99.76u 0 133.0u 0 133.01u {vdd} 170.0u {vdd} 170.01u 0)
 rrun runs run 2k
 
@@ -40,10 +43,6 @@ xcmp avddc 0 inp inn strobe ycmp ybcmp sumwake_comp
 
 .save v(avdd) v(clk) v(run) v(p1) v(p1b) v(p1a) v(p1ab) v(p2) v(p2b) v(p2a) v(p2ab) v(hold) v(holdb) v(strobe) i(vclk)
 
-* SOLVER
-* KLU in place of SPARSE: with SPARSE the idle SR latch of the comparator
-* jumped at unrelated clock edges or the run stopped with a too small step.
-.options klu
 
 .control
 set num_threads=1
