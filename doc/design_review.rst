@@ -83,8 +83,10 @@ run that covers it.
      - minor
      - The noise budget was corrected to 24 uV rms in total against the
        30 uV stretch row.
-     - The model bench (noise_uv from .noise at each corner), not built yet
-       and listed in signoff/pending.
+     - The model bench (noise_uv, an estimate from .noise, at each corner).
+       It gives 36.1, 30.3 and 43.1 uV at typical, slow and fast, over the
+       budget and the stretch row (design note "In-band noise over the
+       stretch row").
    * - S1
      - The only configuration is of kind models, which judges schematics.
        Once int1 is drawn, an LVS mismatch or 2 fF of wiring across Cs1
@@ -97,17 +99,19 @@ run that covers it.
        and op-amp 1 phase-margin rows are run on the extraction. Until it
        runs, both rows stay open in signoff/pending as rows of the extracted
        layout, whatever the schematic gives.
-     - Not built yet: the layout of int1 and its configuration are listed in
-       signoff/pending.
+     - signoff/sumwake_int1.toml: DRC, LVS and int1_step on the extraction
+       at every corner. The op-amp 1 phase margin is still judged on the
+       copy in int1_loop (R11).
    * - S2
      - Found in the first whole-loop simulation, not by the review: with Ci
        switched to inn only in phase 1 and to the summing node only in
        phase 2, the op-amp had no feedback during the non-overlap gaps, and
        both integrators jumped at every phase change.
      - serious
-     - Ci is held on inn by hold = NOR(p2, pd) whenever phase 2 is off, so
-       the loop never opens; the switch stays open in power-down. This
-       changes the timing table of the plan for int1 and int2.
+     - Ci is held on inn by hold whenever phase 2 is off, so the loop never
+       opens; hold is low in power-down. This changes the timing table of
+       the plan for int1 and int2. hold is now made in the clock generator
+       (R8a).
      - loop_tt and wakeup (integrator peaks and the bit stream); int1_step
        for the charge-transfer cost of the change.
    * - S3
@@ -123,23 +127,26 @@ run that covers it.
        time points at the taps of the clock generator's RC delay chains, so
        the 2048-sample loop_tt record cannot run in CI.
      - serious
-     - Open. A second generator from gate delays, with hold made inside it,
-       passes clkgen_phases and int1_step at every corner and cut wakeup to
-       about 390 time points a clock at typical, but its wakeup runs stopped
-       with 'timestep too small' at fast and slow. reltol 1e-3 stopped every
-       corner at a falling clock edge (doc/notes, clock generator from gate
-       delays).
-     - loop_sndr_transistors, listed in signoff/pending.
+     - The clock generator is built from gate delays, with two or three
+       switching events at each clock edge. wakeup takes 2.5 to 3.5 s of
+       CPU a clock. reltol 1e-3 was not kept, because every corner stopped
+       at it. The 2125-clock loop_tt record still needs about 90 minutes of
+       one core, so it runs outside CI by make loop, and
+       loop_sndr_transistors stays listed.
+     - clkgen_phases at every corner and crossing; wakeup at every corner;
+       make loop.
    * - R8a
      - With a short advance, a hold gate in the integrators takes about as
        long as the advance of p2a over p2, so Ci's two switches overlap and
        short C3; one gate delay of overlap raised the charge-transfer error
        from 0.13 % to 0.31 %.
      - serious
-     - Open, with R8: hold is to be made in the clock generator, and p2
-       started only once hold has fallen. Both cuts from gate delays did so.
-     - clkgen_phases (time from hold off to p2 on), once the new generator
-       lands.
+     - hold is made in the clock generator. p2 starts only once hold has
+       fallen, and hold rises only once p2 and p2a are low. hold falls 18 to
+       34 ns after p1, so op-amp 1 settles the kick of int2's sampling
+       switch first.
+     - clkgen_phases: hold and p2 at least 1.2 ns apart, p1 off to hold off
+       at least 18.5 ns, at every corner and crossing.
    * - R8b
      - The ones-density over 256 cycles cannot show a few wrong decisions,
        because the loop corrects them.
@@ -152,25 +159,29 @@ run that covers it.
      - int1_step gives 0.196 % at fast against the 0.2 % row on the
        schematic, before extraction adds capacitance on inn and across Cs1.
      - serious
-     - Open: op-amp 1 gain of at least 70 dB without more capacitance on
-       inn, for at most 0.1 % on the schematic.
-     - int1_step at every corner. At reltol 1e-5, which the deck now sets
-       because 1e-4 misread the error at fast by 0.05 %, it gives 0.161,
-       0.177 and 0.147 %.
+     - Op-amp 1's first stage is cascoded, with nothing added on inn, for
+       80.2 to 84.8 dB. int1_step at reltol 1e-5 gives 0.0092, 0.0228 and
+       0.0043 % on the schematic.
+     - int1_step at every corner; project row opamp1_gain (at least 80 dB,
+       missed by 0.8 dB at the ff 1.08 V 70 C crossing).
    * - R9a
      - A cascoded first stage at slow, 1.08 V, 0 C leaves the input device
        and its cascode about 0.25 V to share.
      - serious
-     - Open, with R9: room first (mirror in weak inversion), cascode biased
-       from a replica of the tail.
-     - opamp_open, once it prints Vds less Vdsat of the stacked devices.
+     - The mirror works in weak inversion (W 8u, L 1u), which lifts its
+       drains. The cascode gate is a diode on the tail fed 0.25 uA from the
+       bias, so it follows the input common mode. Every stacked device
+       keeps at least 64.9 mV above Vdsat at the CI corners and 66.3 mV at
+       the crossings.
+     - opamp_open (project row opamp1_saturation, at least 50 mV) and the
+       planted fault opamp_cascode_bias_grounded.
    * - R10
      - sumwake_comp is a StrongARM-type latch, not the Lewis-Gray comparator
        of the specification.
      - minor
      - Open, listed in signoff/pending. A Lewis-Gray cut passes comp_decide
-       at every corner, but the whole loop on it stopped at clock 53 (doc/notes,
-       Lewis-Gray comparator, first cut).
+       at every corner, but the whole loop on it stopped at slow (design
+       note "Lewis-Gray comparator, first cut").
      - comp_decide at every corner.
    * - R11
      - int1_loop and int2_loop copy the integrators' devices around a
@@ -190,37 +201,56 @@ run that covers it.
      - CI takes more than 150 core-minutes, so it would not end within
        120 minutes on a 2-core machine.
      - serious
-     - Open, listed in signoff/pending (ci_budget). wakeup has a 60-minute
-       limit, twice its slowest corner's 30 minutes of CPU in the CI run. int1_offset
-       runs two clocks after one reset clock (about 21 s a sample), and every
-       block bench has a limit of at least 1.5 times its measured CPU.
+     - loop_tt leaves the CI configuration (make loop runs it). Every bench
+       has a limit of at least 1.5 times its measured CPU.
      - The CI run's times in the README.
    * - R14
      - The whole-loop decks reach their operating point only through
        ngspice's transient fallback, so a latch or a floating plate may start
        unsettled.
      - minor
-     - Open. The CI run notes it on wake_modes; stated starts for the nodes
-       that float in power-down wait for the new comparator.
+     - The whole-loop decks start from zero node voltages in power-down
+       (uic), with the floating sampling plates at vcm and the SR latch in
+       one state, because an operating point at slow failed outright.
      - The signoff notes of the CI run.
    * - R15
      - sumwake_opamp's input-pair comment gives other sizes than the device.
      - minor
-     - Open, with the op-amp's rework for R9.
-     - None.
+     - Every size comment in sumwake_opamp matches its device.
+     - None (a reading of the schematic).
    * - R16
      - One array of Cs1, Ci1 and C3 couples Cs1's driven plate and C3 to the
        summing-node nets and to out, which lands on the charge-transfer
        error.
      - serious
-     - Open, with the layout of int1: C3 apart in a grounded ring, Cs1 units
-       beside Ci1 units or grounded dummies only.
-     - The extracted coupling, once int1 is drawn (int1_layout in
-       signoff/pending).
+     - C3 sits apart in a grounded ring. Cs1 sits beside its own units,
+       dummies or grounded strips only. a couples 4.8 fF to b, the units'
+       own plate fringe and a ratio trim, both matched on Ci1, so the
+       0.25 fF budget is missed and listed.
+     - int1_coupling in signoff/sumwake_int1.toml.
    * - R17
      - Whole-loop runs at other inputs stopped with 'timestep too small'
        after 107 to 335 clocks.
      - serious
-     - Open. `make loop-inputs` runs the whole loop for 400 clocks at four
-       more inputs at typical and slow, outside CI.
-     - make loop-inputs, not yet run to its end.
+     - Cause: a slow edge into a minimum gate with no breakpoint to cut the
+       time step. The clock reaches the pin from a kit buffer with fast
+       source edges, and the generator's settling delay is sharpened in
+       steps (design note on whole-loop transient runs).
+     - wakeup at every corner; make loop-inputs (not yet run on the new
+       generator).
+   * - S4
+     - Found in simulation: with the cascode bias source gated from the
+       mirror node, pd release left op-amp 1 dead 50 us later at slow.
+     - serious
+     - The source takes its gate from its own diode fed by the bias.
+     - opamp_start at every corner (project row opamp1_start, under 10 us)
+       and the planted fault opamp_cascode_bias_from_nd.
+   * - S5
+     - Found in simulation: at reltol 1e-4 a decision within a few mV is set
+       by the solver's error, not by the input (the model's threshold deck
+       at fast).
+     - minor
+     - The model's comparator deck runs at reltol 1e-5. comp_decide and the
+       whole-loop decks still run the comparator at 1e-4.
+     - The model bench's threshold at every corner; listed in
+       signoff/pending (comparator_tolerance).
