@@ -43,3 +43,14 @@ through on it.
   length brought that to 38.6 nA.
 - The offset of one sample moved from -2.8 to +11.2 mV when the strobe
   edge went from 0.28 ns to 0.13 ns, which is not explained yet.
+
+## On the clock generator from gate delays
+
+The same cut was run in wakeup on the landed generator (buffered clock,
+sharpened settling delay, uic start, sparse solver). Typical was not run. At
+slow it stopped at clock 148, 28 ns after a falling clock edge, as the
+settling delay's second long inverter fell into its first sharpening stage
+with steps of 1 to 3 ns. trtol at 7, 20 and 50 stopped at the same instant to
+six digits, so the step there is set by chgtol (1e-13 in these decks), not
+by trtol. The StrongARM-type latch ran through at every corner with the same
+settings, so it stays in the macro.
