@@ -53,4 +53,5 @@ settling delay's second long inverter fell into its first sharpening stage
 with steps of 1 to 3 ns. trtol at 7, 20 and 50 stopped at the same instant to
 six digits, so the step there is set by chgtol (1e-13 in these decks), not
 by trtol. The StrongARM-type latch ran through at every corner with the same
-settings, so it stays in the macro.
+settings (at slow and fast with the former op-amp), so it stays in the
+macro.
