@@ -142,8 +142,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
 Set-up and the main job (the typical whole-loop record on transistors, which
-prints the SNDR and writes `doc/plots/loop_tt_spectrum.png`; at the current
-simulation speed it takes about three hours):
+prints the SNDR and writes `doc/plots/loop_tt_spectrum.png`; it takes about
+two hours of one core):
 
     make loop
 
@@ -153,9 +153,23 @@ configuration in `signoff/`):
     make test
 
 Both commands build what they need first (netlists from the xschem schematics,
-the sequencer's synthesis and its Icarus build) and install the Debian
-packages they call (Tcl, tcllib, gnuplot) where they are missing. The IHP
-SG13G2 kit is expected under `PDK_ROOT` (default `/opt/pdk`).
+the sequencer's synthesis and Icarus builds, the model's build and the int1
+layout) and install the Debian packages they call (Tcl, tcllib, gnuplot) where
+they are missing. The IHP SG13G2 kit is expected under `PDK_ROOT` (default
+`/opt/pdk`), the kit's stock OpenROAD flow under `FLOW_HOME` (default
+`/opt/orfs/flow`), and the klayout Python module under `PYTHON_EXE`.
+
+Other targets, outside CI:
+
+| Target | What it does |
+|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges (doc/crossings.rst) |
+| `make loop-inputs` | the whole loop for 400 clocks at four more inputs, typical and slow |
+| `make sweep` | SNDR of the model against input level at each corner (doc/plots/model_sweep.*) |
+| `make seq-flow` | the sequencer through the kit's stock OpenROAD flow |
+| `make layout`, `make layout-plot` | the int1 layout from its Magic script, and its picture |
+| `make layout-rules GDS=path` | the own check of LU.b and the wide-line spacing rules |
+| `make model-spectrum`, `make wakeup-plot WAKEUP_DAT=path` | the datasheet's plots |
 
 ## Layout of the repository
 
@@ -163,9 +177,12 @@ SG13G2 kit is expected under `PDK_ROOT` (default `/opt/pdk`).
 |---|---|
 | xschem/ | leaf schematics: bias, op-amp, both integrators, comparator, clock generator, DAC select |
 | spice/ | the hand-written top (sumwake.spice), the analog core and the d_cosim wrapper of the sequencer |
-| rtl/ | the wake-up sequencer in SystemVerilog |
-| scripts/ | the sequencer's Yosys script |
+| rtl/ | the wake-up sequencer in SystemVerilog, its self-checking bench and reset test |
+| model/ | the real-number model of the macro and its testbench |
+| layout/ | the Magic Tcl script that draws int1 |
+| flow/ | the sequencer's run of the stock OpenROAD flow |
+| scripts/ | the sequencer's Yosys script, the layout-rule check, the plot scripts |
 | benches/ | ngspice decks and the Tcl measurement code they call |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations, the locked limits and the pending list; record/ holds the runs outside CI |
 | tests/ | tcltest cases, their inputs in cases/, planted faults in faults/ |
-| doc/ | design review, notes on design failures, plots |
+| doc/ | datasheet, design review, crossings, notes on design failures, plots |
