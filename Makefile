@@ -7,9 +7,9 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq deps test loop loop-inputs clean
+.PHONY: all netlists seq layout deps test loop loop-inputs clean
 
-all: netlists seq
+all: netlists seq layout
 
 netlists: $(NETLISTS)
 
@@ -32,6 +32,23 @@ build/seq/sumwake_seq.vvp: rtl/sumwake_seq.sv | build/seq
 
 build/seq:
 	mkdir -p $@
+
+# DRAWN FIRST INTEGRATOR
+PYTHON_EXE ?= python3
+MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/sumwake_int1.gds build/lvs/sumwake_int1.spice
+
+build/layout/sumwake_int1.gds: layout/sumwake_int1.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sumwake_int1.tcl > build/layout/sumwake_int1.log 2>&1
+	@grep -q '^sumwake_int1 ' build/layout/sumwake_int1.log || { echo "magic stopped; see build/layout/sumwake_int1.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@ sumwake_int1
+
+# The layout is compared with the schematic less its estimated wire loads,
+# which the extraction replaces.
+build/lvs/sumwake_int1.spice: build/xschem/sumwake_int1.spice
+	mkdir -p build/lvs
+	grep -v -i ' cparasitic ' $< > $@
 
 # SET-UP
 # Debian packages that the benches and tests call, installed where missing.

@@ -1,4 +1,4 @@
-sumwake int1 charge transfer per step
+* sumwake int1 charge transfer per step
 * Two stepping runs with vin = vcm + 0.35 V and vcm + 0.05 V, both with
 * y = 1, are separated by a reset. The difference of their mean steps is
 * compared with 0.25 times the difference of the inputs, so offset and
