@@ -33,7 +33,8 @@ array set below {via1 metal1 via2 metal2 via3 metal3 via4 metal4}
 array set above {via1 metal2 via2 metal3 via3 metal4 via4 metal5}
 proc cut {via x y} {
     global below above
-    rect $below($via) [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+    set side [expr {$via eq "via1" ? 0.105 : 0.1}]
+    rect $below($via) [expr {$x - $side}] [expr {$y - 0.15}] [expr {$x + $side}] [expr {$y + 0.15}]
     rect $above($via) [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
     rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
@@ -44,10 +45,14 @@ proc topvia {x y} {
     rect via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
+# Vias stacked at one point, with pads of the least area on the metals between.
 proc stack {from to x y} {
     set vias {via1 via2 via3 via4}
     for {set level $from} {$level < $to} {incr level} {
         cut [lindex $vias [expr {$level - 1}]] $x $y
+        if {$level > $from || $level > 1} {
+            rect metal$level [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+        }
     }
 }
 
@@ -192,7 +197,9 @@ foreach entry $row {
     lassign $fact(G) x y
     set x [expr {$origin + $x}]
     if {$ringed} {
-        rect metal1 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+        foreach end {1 -1} {
+            rect metal1 [expr {$x - 0.23}] [expr {$end * $y - 0.105}] [expr {$x + 0.23}] [expr {$end * $y + 0.105}]
+        }
         rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
     }
     lappend pins [list $g upper $x $y]
@@ -207,7 +214,7 @@ foreach entry $row {
         rect $kind [expr {$tap_x - 0.15}] -0.4 [expr {$tap_x + 0.15}] 0.4
         rect ${kind}cont [expr {$tap_x - 0.08}] -0.33 [expr {$tap_x + 0.08}] 0.33
         if {$b ne "vss"} {
-            rect nwell [expr {$tap_x - 0.5}] $low [expr {$origin + $right}] $high
+            rect nwell [expr {$tap_x - 0.5}] [expr {min($low, -0.65)}] [expr {$origin + $right}] [expr {max($high, 0.65)}]
         }
     }
     cut via1 $tap_x $tap_y
@@ -259,7 +266,7 @@ foreach pin $pins {
     }
     set bus $track($channel,$net)
     if {$channel eq "upper"} {
-        vwire metal2 $x [expr {$y - 0.1}] [expr {$bus + 0.15}]
+        vwire metal2 $x [expr {$y - 0.15}] [expr {$bus + 0.15}]
     } else {
         vwire metal2 $x [expr {$bus - 0.15}] $y
     }
@@ -426,8 +433,7 @@ set r_y [expr {$array_top - 22.0}]
 place $resistor $r_x $r_y
 lassign $fact(R1) x y
 set n1_y [expr {$r_y + $y}]
-cut via2 $r_x $n1_y
-cut via3 $r_x $n1_y
+stack 2 4 $r_x $n1_y
 rise n1 $r_x $n1_y
 lassign $fact(ring) ring_x0 ring_y0 ring_x1 ring_y1
 set body_x [expr {$r_x + $ring_x0}]
@@ -455,6 +461,7 @@ rise out $cc_tab_x [expr {$cc_y + 13.6}]
 foreach key [array names span] {
     lassign [split $key ,] channel net
     lassign $span($key) low high
+    set high [expr {max($high, $low + 0.3)}]
     hwire metal3 $track($channel,$net) [expr {$low - 0.15}] [expr {$high + 0.15}]
 }
 set ports {avdd vss vin vrefp vrefn vcm out p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb ibias pd}
