@@ -225,10 +225,11 @@ set row_end $cursor
 
 # CHANNEL TRACKS
 # Order chosen so that a, b, x and inn never run beside out, and a has
-# supplies on both sides.
+# supplies on both sides. out is nearest the devices, so its columns never
+# run beside ci's down the channel.
 set pitch 0.8
 set upper_nets {p1 p1b dp dpb dn dnb p1a p1ab p2a p2ab p2 p2b hold holdb rst rstb pd pdb inn vcm nd n1 ibias}
-set lower_nets {avdd vin vrefp vrefn a vss b vcm x inn ci holdm holdn hold holdb pdb nd tail n1 ibias out}
+set lower_nets {out avdd vin vrefp vrefn a vss b vcm x inn ci holdm holdn hold holdb pdb nd tail n1 ibias}
 set upper_base [expr {$top + 1.0}]
 set lower_base [expr {$bottom - 1.0}]
 array set track {}
@@ -286,24 +287,24 @@ proc rise {net x y} {
 # CAPACITOR ARRAY
 # Cs1 is the middle row of a 5 x 5 core of 100 fF units and Ci1 the other
 # four rows, so both share the centre. A ring of dummies surrounds the core.
-# Ci1's rows meet in a corridor between the core and the right dummy
-# column, and Cs1 leaves to the left under a dummy on Metal4, so Cs1's plates
-# see only Ci1 units and dummies.
+# Every row of the core is wired alike (four joins and one exit), because the
+# plate fringe of each join lands on the Cs1/Ci1 ratio. Cs1 leaves on the
+# left and Ci1 on the right, each through a gap widened to hold its vias.
 set unit [kit_cell cap_cmim {} w 8.11 l 8.11]
 set plate 4.655
 set contact 3.855
 set unit_pitch 11.0
-set corridor 6.0
-set exit_gap 3.0
-set array_x 14.0
+set row_pitch 14.0
+set exit_gap 6.0
+set array_x 16.0
 set array_top [expr {$lower_end - 8.0}]
 proc column_x {column} {
-    global array_x unit_pitch corridor exit_gap
-    expr {$array_x + $column * $unit_pitch + ($column >= 1 ? $exit_gap : 0) + ($column >= 6 ? $corridor : 0)}
+    global array_x unit_pitch exit_gap
+    expr {$array_x + $column * $unit_pitch + ($column >= 1 ? $exit_gap : 0) + ($column >= 6 ? $exit_gap : 0)}
 }
 proc row_y {row} {
-    global array_top unit_pitch plate
-    expr {$array_top - $plate - (6 - $row) * $unit_pitch}
+    global array_top row_pitch plate
+    expr {$array_top - $plate - (6 - $row) * $row_pitch}
 }
 proc unit_role {row column} {
     if {$row == 0 || $row == 6 || $column == 0 || $column == 6} { return dummy }
@@ -336,17 +337,64 @@ proc join_down {row column} {
 }
 for {set row 0} {$row < 7} {incr row} {
     for {set column 0} {$column < 6} {incr column} {
-        set role [unit_role $row $column]
-        if {$column == 5 && $row > 0} continue
-        if {$role eq [unit_role $row [expr {$column + 1}]]} { join_across $row $column }
+        if {[unit_role $row $column] eq [unit_role $row [expr {$column + 1}]]} { join_across $row $column }
     }
 }
 foreach column {0 6} {
     for {set row 6} {$row > 0} {incr row -1} { join_down $row $column }
 }
 
+# Exit of a row: the bottom plate drops to Metal4 6.5 um from the end
+# unit's centre and the top plate through TopVia1 10.5 um from it.
+proc row_exit {x_unit y side} {
+    global plate contact
+    set bottom_x [expr {$x_unit + $side * 6.5}]
+    set top_x [expr {$x_unit + $side * 10.5}]
+    rect metal5 [expr {$x_unit + $side * ($plate - 0.1)}] [expr {$y - $plate}] [expr {$bottom_x + $side * 0.3}] [expr {$y - 1.5}]
+    cut via4 $bottom_x [expr {$y - 3.0}]
+    rect metal6 [expr {$x_unit + $side * ($contact - 0.1)}] [expr {$y + 2.0}] [expr {$top_x + $side * 0.82}] [expr {$y + $contact}]
+    rect via5 [expr {$top_x - 0.31}] [expr {$y + 2.62}] [expr {$top_x + 0.31}] [expr {$y + 3.24}]
+    cut via4 $top_x [expr {$y + 2.93}]
+    return [list $bottom_x [expr {$y - 3.0}] $top_x [expr {$y + 2.93}]]
+}
+
+# Grounded Metal5 strips in every row gap. They take the fringe between
+# rows, so each unit sees its own net beside it and ground above and below,
+# whichever row it is in.
+foreach gap {0 1 2 3 4 5} {
+    set y [expr {([row_y $gap] + [row_y [expr {$gap + 1}]]) / 2.0}]
+    hwire metal5 $y [expr {[column_x 0] + $plate - 0.1}] [expr {[column_x 6] - $plate + 0.1}] 0.5
+}
+
+# Cs1: a under the left dummies and out around the array, b straight up;
+# the two stay more than the extractor's 8 um halo apart.
+lassign [row_exit [column_x 1] [row_y 3] -1] a_x a_y b_x b_y
+set a_low [expr {[row_y 3] - 5.5}]
+set a_out [expr {[column_x 0] - $plate - 3.0}]
+vwire metal4 $a_x $a_low $a_y 0.3
+hwire metal4 $a_low $a_out $a_x
+rise a $a_out $a_low
+rise b $b_x $b_y
+
+# Ci1: out on a Metal3 spine in the right gap, ci on Metal4 outside the array.
+set ci_x [expr {[column_x 6] + $plate + 2.0}]
+set out_top [expr {[row_y 6] + $plate + 1.0}]
+foreach row {1 2 4 5} {
+    lassign [row_exit [column_x 5] [row_y $row] 1] out_x out_y top_x top_y
+    cut via3 $out_x $out_y
+    rect metal4 [expr {$out_x - 0.19}] [expr {$out_y - 0.19}] [expr {$out_x + 0.19}] [expr {$out_y + 0.19}]
+    hwire metal4 $top_y $top_x $ci_x
+    if {$row == 1} {
+        set out_low $out_y
+        rise ci $ci_x $top_y
+    }
+}
+vwire metal3 $out_x [expr {$out_low - 0.15}] [expr {$out_top + 0.15}] 0.3
+cut via3 $out_x $out_top
+rise out $out_x $out_top
+
 # Dummy plates tied together in the gap between the two top-left dummies.
-set tie_x [expr {([column_x 0] + [column_x 1]) / 2.0}]
+set tie_x [expr {([column_x 0] + [column_x 1]) / 2.0 + 1.5}]
 set tie_y [row_y 6]
 rect metal5 [expr {[column_x 0] + $plate - 0.1}] [expr {$tie_y - $plate}] [expr {[column_x 1] - $plate + 0.1}] [expr {$tie_y + $plate}]
 rect metal6 [expr {$tie_x - 1.2}] [expr {$tie_y + 2.0}] [expr {$tie_x + 1.2}] [expr {$tie_y + $contact}]
@@ -354,48 +402,6 @@ rect via5 [expr {$tie_x - 0.31}] [expr {$tie_y + 2.62}] [expr {$tie_x + 0.31}] [
 rect metal5 [expr {$tie_x - 0.3}] [expr {$tie_y + $plate - 0.1}] [expr {$tie_x + 0.3}] [expr {$tie_y + $plate + 1.5}]
 cut via4 $tie_x [expr {$tie_y + $plate + 1.2}]
 rise vss $tie_x [expr {$tie_y + $plate + 1.2}]
-
-# Ci1 corridor: out on Metal5, ci on TopMetal1, side by side.
-set corridor_x [expr {([column_x 5] + [column_x 6]) / 2.0}]
-set out_x [expr {$corridor_x - 1.6}]
-set ci_x [expr {$corridor_x + 1.0}]
-set corridor_top [expr {[row_y 6] + $plate + 2.0}]
-rect metal5 [expr {$out_x - 0.5}] [expr {[row_y 1] - $plate}] [expr {$out_x + 0.5}] $corridor_top
-rect metal6 [expr {$ci_x - 0.82}] [expr {[row_y 1] + 2.0}] [expr {$ci_x + 0.82}] $corridor_top
-foreach row {1 2 4 5} {
-    set y [row_y $row]
-    set x5 [column_x 5]
-    rect metal5 [expr {$x5 + $plate - 0.1}] [expr {$y - $plate}] [expr {$out_x + 0.5}] [expr {$y - 1.5}]
-    rect metal6 [expr {$x5 + $contact - 0.1}] [expr {$y + 2.0}] [expr {$ci_x + 0.82}] [expr {$y + $contact}]
-}
-set ci_via_y [expr {$corridor_top - 0.82}]
-topvia $ci_x $ci_via_y
-rect metal5 [expr {$ci_x - 0.31}] [expr {$ci_via_y - 0.31}] [expr {$ci_x + 0.31}] [expr {$ci_via_y + 0.31}]
-cut via4 $ci_x $ci_via_y
-rise ci $ci_x $ci_via_y
-cut via4 $out_x [expr {$corridor_top - 0.3}]
-rise out $out_x [expr {$corridor_top - 0.3}]
-
-# Exit of a row of plates: bottom plate and top plate down to Metal4 in
-# the gap next to the unit at x_unit, then Metal4 out to the verticals.
-proc row_exit {x_unit y side gap_x bottom_net bottom_x top_net top_x} {
-    global plate contact
-    set edge [expr {$x_unit + $side * ($plate - 0.1)}]
-    rect metal5 $edge [expr {$y - $plate}] [expr {$gap_x + $side * 0.3}] [expr {$y - 1.5}]
-    set low_y [expr {$y - 3.0}]
-    cut via4 $gap_x $low_y
-    hwire metal4 $low_y $gap_x $bottom_x
-    rise $bottom_net $bottom_x $low_y
-    set high_y [expr {$y + 2.93}]
-    rect metal6 [expr {$x_unit + $side * ($contact - 0.1)}] [expr {$y + 2.0}] [expr {$gap_x + $side * 0.82}] [expr {$y + $contact}]
-    rect via5 [expr {$gap_x - 0.31}] [expr {$high_y - 0.31}] [expr {$gap_x + 0.31}] [expr {$high_y + 0.31}]
-    cut via4 $gap_x $high_y
-    hwire metal4 $high_y $gap_x $top_x
-    rise $top_net $top_x $high_y
-}
-set a_x [expr {[column_x 0] - $plate - 6.0}]
-set b_x [expr {[column_x 0] - $plate - 1.5}]
-row_exit [column_x 1] [row_y 3] -1 [expr {([column_x 0] + [column_x 1]) / 2.0}] a $a_x b $b_x
 
 # C3 GROUP
 # Five units in one row inside a grounded Metal5 ring, right of the array.
@@ -412,7 +418,7 @@ for {set index 0} {$index < 5} {incr index} {
 }
 set c3_last [expr {$c3_x + 4 * $unit_pitch}]
 set ring_left [expr {$c3_x - $plate - 1.5}]
-set ring_right [expr {$c3_last + $plate + 1.8}]
+set ring_right [expr {$c3_last + 12.0}]
 set ring_low [expr {$c3_y - $plate - 1.5}]
 set ring_high [expr {$c3_y + $plate + 1.5}]
 rect metal5 [expr {$ring_left - 1.0}] [expr {$ring_low - 1.0}] [expr {$ring_right + 1.0}] $ring_low
@@ -422,7 +428,13 @@ rect metal5 $ring_right $ring_low [expr {$ring_right + 1.0}] $ring_high
 set ring_tap_x [expr {$ring_left + 2.0}]
 cut via4 $ring_tap_x [expr {$ring_high + 0.5}]
 rise vss $ring_tap_x [expr {$ring_high + 0.5}]
-row_exit $c3_last $c3_y 1 [expr {$c3_last + 5.5}] x [expr {$ring_right + 6.0}] inn [expr {$ring_right + 3.0}]
+lassign [row_exit $c3_last $c3_y 1] x_x x_y inn_x inn_y
+set x_out [expr {$ring_right + 4.0}]
+set inn_out [expr {$ring_right + 2.0}]
+hwire metal4 $x_y $x_x $x_out
+rise x $x_out $x_y
+hwire metal4 $inn_y $inn_x $inn_out
+rise inn $inn_out $inn_y
 
 # COMPENSATION
 # rppd upright with n1 at the top, then Cc (23 um cap_cmim) to its right.
