@@ -157,6 +157,9 @@ lappend row {X1.M13 sg13_lv_nmos 0.5 0.13 ibias pd vss vss} {X1.M14 sg13_lv_nmos
 # generator's gate and diffusion vias come too close, so those devices get
 # no ring, their diffusions are carried down on Metal1 and a tap is drawn
 # beside each.
+# The reset switch joins ci and out, so its source column steps 1.5 um
+# aside before it runs down beside the drain column.
+set jogged {M23 M24}
 set cursor 0.0
 set top 0.0
 set bottom 0.0
@@ -192,6 +195,13 @@ foreach entry $row {
             set y [expr {$y - 0.6}]
         }
         cut via1 $x $y
+        if {$terminal eq "S" && $name in $jogged} {
+            set jog_y [expr {$low - 0.3}]
+            vwire metal2 $x $jog_y $y
+            hwire metal2 $jog_y [expr {$x - 0.1}] [expr {$x + 1.6}] 0.2
+            set x [expr {$x + 1.5}]
+            set y $jog_y
+        }
         lappend pins [list $net lower $x $y]
     }
     lassign $fact(G) x y
@@ -346,11 +356,14 @@ foreach column {0 6} {
 
 # Exit of a row: the bottom plate drops to Metal4 6.5 um from the end
 # unit's centre and the top plate through TopVia1 10.5 um from it.
-proc row_exit {x_unit y side} {
+proc row_exit {x_unit y side {trim 0.0}} {
     global plate contact
     set bottom_x [expr {$x_unit + $side * 6.5}]
     set top_x [expr {$x_unit + $side * 10.5}]
     rect metal5 [expr {$x_unit + $side * ($plate - 0.1)}] [expr {$y - $plate}] [expr {$bottom_x + $side * 0.3}] [expr {$y - 1.5}]
+    if {$trim > 0} {
+        rect metal5 [expr {$x_unit + $side * ($plate - 0.1)}] [expr {$y - 1.5}] [expr {$bottom_x + $side * 0.3}] [expr {$y + 2.0 + $trim}]
+    }
     cut via4 $bottom_x [expr {$y - 3.0}]
     rect metal6 [expr {$x_unit + $side * ($contact - 0.1)}] [expr {$y + 2.0}] [expr {$top_x + $side * 0.82}] [expr {$y + $contact}]
     rect via5 [expr {$top_x - 0.31}] [expr {$y + 2.62}] [expr {$top_x + 0.31}] [expr {$y + 3.24}]
@@ -367,8 +380,12 @@ foreach gap {0 1 2 3 4 5} {
 }
 
 # Cs1: a under the left dummies and out around the array, b straight up;
-# the two stay more than the extractor's 8 um halo apart.
-lassign [row_exit [column_x 1] [row_y 3] -1] a_x a_y b_x b_y
+# the two stay more than the extractor's 8 um halo apart. Ci1 carries about
+# 1 fF of top-to-bottom wiring that Cs1 lacks (the reset switch and the out
+# spine), so a's exit tab runs under b's TopMetal1 tab by cs1_trim um to add
+# a quarter of it to Cs1 and keep the ratio.
+set cs1_trim 1.0
+lassign [row_exit [column_x 1] [row_y 3] -1 $cs1_trim] a_x a_y b_x b_y
 set a_low [expr {[row_y 3] - 5.5}]
 set a_out [expr {[column_x 0] - $plate - 3.0}]
 vwire metal4 $a_x $a_low $a_y 0.3
