@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq layout deps test loop loop-inputs clean
+.PHONY: all netlists seq layout layout-plot deps test loop loop-inputs clean
 
 all: netlists seq layout
 
@@ -49,6 +49,11 @@ build/layout/sumwake_int1.gds: layout/sumwake_int1.tcl
 build/lvs/sumwake_int1.spice: build/xschem/sumwake_int1.spice
 	mkdir -p build/lvs
 	grep -v -i ' cparasitic ' $< > $@
+
+# Picture of the drawn layout for the documents.
+layout-plot: build/layout/sumwake_int1.gds
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py $< sumwake_int1 doc/plots/int1_layout.png
 
 # SET-UP
 # Debian packages that the benches and tests call, installed where missing.
