@@ -1,5 +1,3 @@
-"""Add EXTBlock (111/0) over every rppd body that Magic wrote without it."""
-
 import sys
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-"""Draw the int1 layout as a PNG for the documents."""
-
 import sys
 
 import klayout.db as db

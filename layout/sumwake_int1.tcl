@@ -1,7 +1,3 @@
-# Magic batch script, run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/sumwake_int1.tcl
-# It writes build/layout/sumwake_int1.gds. Units are um, on the 5 nm grid.
-
 set out_dir build/layout
 if {[info exists env(LAYOUT_OUT)]} { set out_dir $env(LAYOUT_OUT) }
 file mkdir $out_dir
@@ -11,6 +7,7 @@ cellname create sumwake_int1
 load sumwake_int1
 
 # DRAWING PRIMITIVES
+# Every length is in um, rounded to the 5 nm grid.
 proc um {value} { format %.3f [expr {round($value * 200.0) / 200.0}] }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -119,8 +116,8 @@ set switches {
     MG6 sg13_lv_nmos 0.15 0.13 holdb hold vss  vss
 }
 
-# Op-amp units: A and B are the two halves of the input pair, D and T the
-# bias diode and the tail, in common-centroid order.
+# Op-amp units. The halves of the input pair (a, b) and the bias diode and
+# tail alternate in common-centroid order.
 set pair_a {sg13_lv_nmos 3 2 nd inn tail vss}
 set pair_b {sg13_lv_nmos 3 2 n1 vcm tail vss}
 set diode  {sg13_lv_nmos 4 8 ibias ibias vss vss}
