@@ -126,7 +126,9 @@ set row {}
 foreach {name model w l d g s b} $switches {
     lappend row [list $name $model $w $l $d $g $s $b]
 }
-lappend row {feed hold} {feed holdb} {feed inn}
+# inn's column stays beyond the extractor's 8 um halo from hold and holdb,
+# whose edges would otherwise put charge on the op-amp input every clock.
+lappend row {feed hold} {feed holdb} {space 9.0} {feed inn}
 foreach half {a b b a a b b a} {
     lappend row [list pair_$half {*}[set pair_$half]]
 }
@@ -162,6 +164,10 @@ set top 0.0
 set bottom 0.0
 set pins {}
 foreach entry $row {
+    if {[lindex $entry 0] eq "space"} {
+        set cursor [expr {$cursor + [lindex $entry 1]}]
+        continue
+    }
     if {[lindex $entry 0] eq "feed"} {
         lappend pins [list [lindex $entry 1] feed [expr {$cursor + 0.5}] 0]
         set cursor [expr {$cursor + 1.0}]
@@ -233,10 +239,11 @@ set row_end $cursor
 # CHANNEL TRACKS
 # Order chosen so that a, b, x and inn never run beside out, and a has
 # supplies on both sides. out is nearest the devices, so its columns never
-# run beside ci's down the channel.
+# run beside ci's down the channel, and the hold gate's nets are farthest
+# from the summing-node buses.
 set pitch 0.8
 set upper_nets {p1 p1b dp dpb dn dnb p1a p1ab p2a p2ab p2 p2b hold holdb rst rstb pd pdb inn vcm nd n1 ibias}
-set lower_nets {out avdd vin vrefp vrefn a vss b vcm x inn ci holdm holdn hold holdb pdb nd tail n1 ibias}
+set lower_nets {out avdd vin vrefp vrefn a vss b vcm x inn ci pdb nd tail n1 ibias holdm holdn hold holdb}
 set upper_base [expr {$top + 1.0}]
 set lower_base [expr {$bottom - 1.0}]
 array set track {}
