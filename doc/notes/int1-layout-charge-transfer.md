@@ -51,7 +51,10 @@ script, run as signoff runs Magic:
 | reset column stepped, trim 1.0 um | 4.82 fF | 19.05 fF | +0.01 % | 0.163 % |
 
 The cte figures are int1_step on the extraction (`signoff sim
-signoff/sumwake_int1.toml int1_step --corner typ_1p20V_27C`).
+signoff/sumwake_int1.toml int1_step --corner typ_1p20V_27C`). With the
+later move of inn's column (design note "int1 offset on the extraction") it
+gives 0.161, 0.175 and 0.151 % at typical, slow and fast, against 0.161,
+0.177 and 0.147 % on the schematic.
 
 ## Driven-plate coupling budget
 
