@@ -156,6 +156,7 @@ lappend row {X1.M13 sg13_lv_nmos 0.5 0.13 ibias pd vss vss} {X1.M14 sg13_lv_nmos
 # generator's gate and diffusion vias come too close, so those devices get
 # no ring, their diffusions are carried down on Metal1 and a tap is drawn
 # beside each.
+
 # The reset switch joins ci and out, so its source column steps 1.5 um
 # aside before it runs down beside the drain column.
 set jogged {M23 M24}
@@ -375,15 +376,14 @@ proc row_exit {x_unit y side {trim 0.0}} {
     return [list $bottom_x [expr {$y - 3.0}] $top_x [expr {$y + 2.93}]]
 }
 
-# Grounded Metal5 strips in every row gap. They take the fringe between
-# rows, so each unit sees its own net beside it and ground above and below,
-# whichever row it is in.
+# Grounded Metal5 strips in every row gap, so every row of units has the
+# same surroundings.
 foreach gap {0 1 2 3 4 5} {
     set y [expr {([row_y $gap] + [row_y [expr {$gap + 1}]]) / 2.0}]
     hwire metal5 $y [expr {[column_x 0] + $plate - 0.1}] [expr {[column_x 6] - $plate + 0.1}] 0.5
 }
 
-# Cs1: a under the left dummies and out around the array, b straight up;
+# Cs1: a runs under the left dummies and up beside the array, b straight up;
 # the two stay more than the extractor's 8 um halo apart. Ci1 carries about
 # 1 fF of top-to-bottom wiring that Cs1 lacks (the reset switch and the out
 # spine), so a's exit tab runs under b's TopMetal1 tab by cs1_trim um to add

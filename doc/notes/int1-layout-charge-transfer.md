@@ -36,7 +36,8 @@ script, run as signoff runs Magic:
   the left and Ci1's to the right, each a mirror of the other. Ci1's out
   runs on a Metal3 spine and its ci on Metal4 outside the array.
 - Rows are 14 um apart and every row gap holds a grounded Metal5 strip.
-  a to ci fell to 0.10 fF.
+  The strips alone left a to ci at 0.39 fF. The wider row pitch brought it
+  to 0.10 fF.
 - a and b leave 11 um apart and rise 14 um apart, beyond the halo.
 - out takes the lower channel's first track, and the reset switch's source
   column steps 1.5 um aside before it runs down.
