@@ -28,5 +28,8 @@ the bias and op-amp nets. holdb to inn fell to 0.12 fF. inn to pd is still
 | slow_1p08V_0C | | 0.43 | 0.175 % |
 | fast_1p32V_70C | | -0.33 | 0.151 % |
 
-These are nominal samples. The 30-sample run of int1_offset on the
-extraction has not been made.
+These are nominal samples. Over 30 mismatch samples at typ_1p20V_27C on
+the extraction (`signoff sim signoff/sumwake.toml int1_offset --corner
+typ_1p20V_27C -j 1`, 12.7 minutes of CPU) the mean is 0.30 mV and mean plus
+3 sigma is 0.61 mV, against 0.11 and 0.27 mV on the schematic. The
+30-sample runs at slow and fast have not been made.
