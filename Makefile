@@ -7,9 +7,10 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq layout layout-plot deps test loop loop-inputs clean
+.PHONY: all netlists seq seq-bench seq-reset seq-flow layout layout-plot layout-rules model deps test loop loop-inputs crossings sweep \
+    model-spectrum wakeup-plot clean
 
-all: netlists seq layout
+all: netlists seq model layout
 
 netlists: $(NETLISTS)
 
@@ -29,6 +30,36 @@ build/seq/sumwake_seq.spice: rtl/sumwake_seq.sv scripts/synth_seq.tcl | build/se
 
 build/seq/sumwake_seq.vvp: rtl/sumwake_seq.sv | build/seq
 	iverilog -g2012 -o $@ $<
+
+# SEQUENCER BENCHES
+# Each runs on the RTL and on the synthesised netlist with the kit's cell
+# models. Icarus cannot read the cells' timing checks and says so on every
+# cell, so its messages go to a log.
+KIT_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+SEQ_CELL_MODELS := $(KIT_VERILOG)/sg13g2_stdcell.v $(KIT_VERILOG)/sg13g2_udp.v
+SEQ_TESTS := bench reset
+
+seq: $(SEQ_TESTS:%=build/seq/%_rtl.vvp) $(SEQ_TESTS:%=build/seq/%_cells.vvp)
+
+build/seq/%_rtl.vvp: rtl/sumwake_seq.sv rtl/sumwake_seq_%.sv | build/seq
+	iverilog -g2012 -o $@ $^
+
+build/seq/%_cells.vvp: build/seq/sumwake_seq.spice rtl/sumwake_seq_%.sv | build/seq
+	iverilog -g2012 -o $@ build/seq/sumwake_seq.v $(SEQ_CELL_MODELS) rtl/sumwake_seq_$*.sv \
+	    2> build/seq/$*_cells.log || { cat build/seq/$*_cells.log; exit 1; }
+
+seq-bench: build/seq/bench_rtl.vvp build/seq/bench_cells.vvp
+	vvp -n build/seq/bench_rtl.vvp
+	vvp -n build/seq/bench_cells.vvp
+
+seq-reset: build/seq/reset_rtl.vvp build/seq/reset_cells.vvp
+	vvp -n build/seq/reset_rtl.vvp
+	vvp -n build/seq/reset_cells.vvp
+
+# The kit's stock OpenROAD flow, its DRC and the timing at slow and fast,
+# all in build/flow.
+seq-flow:
+	tclsh flow/run.tcl
 
 build/seq:
 	mkdir -p $@
@@ -54,6 +85,24 @@ build/lvs/sumwake_int1.spice: build/xschem/sumwake_int1.spice
 layout-plot: build/layout/sumwake_int1.gds
 	mkdir -p doc/plots
 	$(PYTHON_EXE) layout/plot.py $< sumwake_int1 doc/plots/int1_layout.png
+
+# LAYOUT RULES
+# LU.b and the wide-line spacing rules on one GDS: make layout-rules GDS=path
+layout-rules:
+	@test -n "$(GDS)" || { echo "layout-rules needs GDS=path"; exit 1; }
+	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
+
+# REAL-NUMBER MODEL
+# The model bench builds its own copy in each run folder; this one checks
+# that the sources compile.
+MODEL_SOURCES := model/sumwake_model_tb.sv model/sumwake_model.sv rtl/sumwake_seq.sv
+model: build/model/sumwake_model_tb.vvp
+
+build/model/sumwake_model_tb.vvp: $(MODEL_SOURCES) | build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+build/model:
+	mkdir -p $@
 
 # SET-UP
 # Debian packages that the benches and tests call, installed where missing.
@@ -84,6 +133,50 @@ loop: deps all
 loop-inputs: deps all
 	signoff sim signoff/record/loop_inputs.toml loop_inputs --corner typ_1p20V_27C,slow_1p08V_0C \
 	    --at case=1,2,3,4 -j 8 | tee build/loop_inputs.log
+
+# MODEL SNDR AGAINST INPUT LEVEL
+# The model bench at each corner, then -80 to 0 dBFS on the model with each
+# corner's parameters, outside CI.
+SWEEP_RUN := build/sweep
+sweep: deps all
+	-signoff sim signoff/sumwake.toml model --corner typ_1p20V_27C,slow_1p08V_0C,fast_1p32V_70C \
+	    --out $(SWEEP_RUN) -j 2 | tee build/sweep.log
+	mkdir -p doc/plots
+	tclsh benches/model_sweep.tcl $(SWEEP_RUN) doc/plots/model_sweep.txt doc/plots/model_sweep.png
+
+# MODEL SPECTRUM
+# The model bench at typical, then the spectrum of its record. MODEL_RUN may
+# name the corner folder of an earlier model bench run instead.
+MODEL_RUN ?=
+MODEL_SPECTRUM_RUN := $(or $(MODEL_RUN),build/model_spectrum/spec/model/typ_1p20V_27C)
+model-spectrum: deps all
+ifeq ($(MODEL_RUN),)
+	signoff sim signoff/sumwake.toml model --corner typ_1p20V_27C --out build/model_spectrum -j 1 \
+	    | tee build/model_spectrum.log
+endif
+	mkdir -p doc/plots
+	tclsh scripts/plot_model_spectrum.tcl $(MODEL_SPECTRUM_RUN) doc/plots/model_spectrum.png \
+	    "sumwake real-number model, $(notdir $(MODEL_SPECTRUM_RUN))"
+
+# WAKE-UP PLOT
+# From the wakeup.dat of a wakeup bench run, which CI does not keep:
+# make wakeup-plot WAKEUP_DAT=path WAKEUP_TITLE="..."
+WAKEUP_TITLE ?= sumwake wake-up from power-down, wakeup bench
+wakeup-plot: deps
+	@test -n "$(WAKEUP_DAT)" || { echo "wakeup-plot needs WAKEUP_DAT=path"; exit 1; }
+	mkdir -p doc/plots
+	tclsh scripts/plot_wakeup.tcl $(WAKEUP_DAT) doc/plots/wakeup.png "$(WAKEUP_TITLE)"
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of supply, temperature and the
+# passives' corners, outside CI. The results go into doc/crossings.rst.
+CROSSINGS := ss_1p08V_70C,ff_1p08V_70C,ff_1p32V_0C,ss_bcs_1p08V_0C,ff_wcs_1p32V_70C
+CROSSING_BENCHES := bias_start opamp_open opamp_start int1_loop int2_loop int1_step comp_decide clkgen_phases dac_select
+crossings: deps all
+	rm -f build/crossings.log
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/record/crossings.toml $$bench --corner $(CROSSINGS) -j 2 \
+	        --out build/crossings/$$bench | tee -a build/crossings.log; done
 
 clean:
 	rm -rf build
