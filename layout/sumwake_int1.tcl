@@ -106,42 +106,48 @@ set switches {
     M14 sg13_lv_pmos 1   0.3  inn   holdb ci   avdd
     M23 sg13_lv_nmos 0.5 0.3  ci    rst  out   vss
     M24 sg13_lv_pmos 0.5 0.3  out   rstb ci    avdd
-    MG1 sg13_lv_pmos 0.3 0.13 holdm pd   avdd  avdd
-    MG2 sg13_lv_pmos 0.3 0.13 holdn p2   holdm avdd
-    MG7 sg13_lv_pmos 0.3 0.13 hold  p2a  holdn avdd
-    MG3 sg13_lv_nmos 0.15 0.13 hold p2   vss   vss
-    MG4 sg13_lv_nmos 0.15 0.13 hold pd   vss   vss
-    MG8 sg13_lv_nmos 0.15 0.13 hold p2a  vss   vss
-    MG5 sg13_lv_pmos 0.3 0.13 holdb hold avdd  avdd
-    MG6 sg13_lv_nmos 0.15 0.13 holdb hold vss  vss
 }
 
-# Op-amp units. The halves of the input pair (a, b) and the bias diode and
-# tail alternate in common-centroid order.
-set pair_a {sg13_lv_nmos 3 2 nd inn tail vss}
-set pair_b {sg13_lv_nmos 3 2 n1 vcm tail vss}
+# Op-amp units. The halves of the input pair and of the cascodes (a, b),
+# the mirror load, and the bias diode and tail alternate in common-centroid
+# order.
+set pair_a {sg13_lv_nmos 3 2 d1 inn tail vss}
+set pair_b {sg13_lv_nmos 3 2 d2 vcm tail vss}
+set cascode_a {sg13_lv_nmos 3 2 nd vcasc d1 vss}
+set cascode_b {sg13_lv_nmos 3 2 n1 vcasc d2 vss}
+set load_a {sg13_lv_pmos 2 1 nd nd avdd avdd}
+set load_b {sg13_lv_pmos 2 1 n1 nd avdd avdd}
 set diode  {sg13_lv_nmos 4 8 ibias ibias vss vss}
 set tail   {sg13_lv_nmos 4 8 tail ibias vss vss}
+set common_centroid {a b b a a b b a}
 set row {}
 foreach {name model w l d g s b} $switches {
     lappend row [list $name $model $w $l $d $g $s $b]
 }
-# inn's column stays beyond the extractor's 8 um halo from hold and holdb,
-# whose edges would otherwise put charge on the op-amp input every clock.
-lappend row {feed hold} {feed holdb} {space 9.0} {feed inn}
-foreach half {a b b a a b b a} {
-    lappend row [list pair_$half {*}[set pair_$half]]
+# inn's column stays beyond the extractor's 8 um halo from the hold and
+# holdb gate columns, whose edges would otherwise put charge on the op-amp
+# input every clock.
+lappend row {space 9.0} {feed inn}
+foreach part {pair cascode} {
+    foreach half $common_centroid {
+        lappend row [list X1.$part$half {*}[set ${part}_$half]]
+    }
 }
 lappend row {feed vcm}
-lappend row {X1.M3 sg13_lv_pmos 2 2 nd nd avdd avdd} {X1.M4 sg13_lv_pmos 2 2 n1 nd avdd avdd} {feed nd}
+foreach half $common_centroid {
+    lappend row [list X1.load$half {*}[set load_$half]]
+}
+lappend row {feed nd}
 lappend row {X1.M11 sg13_lv_pmos 0.5 0.13 nd pdb avdd avdd} {X1.M12 sg13_lv_pmos 0.5 0.13 n1 pdb avdd avdd}
-for {set unit 0} {$unit < 8} {incr unit} {
-    lappend row {X1.M6 sg13_lv_pmos 2 2 out n1 avdd avdd}
+for {set unit 0} {$unit < 32} {incr unit} {
+    lappend row {X1.M6 sg13_lv_pmos 2 1 out n1 avdd avdd}
 }
 lappend row {feed n1}
+lappend row {X1.M5B sg13_lv_nmos 4 8 tail ibias vss vss}
 foreach part {diode tail tail diode diode tail tail diode} {
     lappend row [list X1.$part {*}[set $part]]
 }
+lappend row {X1.M5C sg13_lv_nmos 4 8 vpc ibias vss vss}
 lappend row {feed ibias}
 for {set unit 0} {$unit < 16} {incr unit} {
     lappend row {X1.M7 sg13_lv_nmos 4 8 out ibias vss vss}
@@ -149,13 +155,21 @@ for {set unit 0} {$unit < 16} {incr unit} {
 lappend row {X1.M9 sg13_lv_pmos 0.5 0.13 pdb pd avdd avdd} {X1.M10 sg13_lv_nmos 0.5 0.13 pdb pd vss vss} {feed pdb}
 lappend row {X1.M13 sg13_lv_nmos 0.5 0.13 ibias pd vss vss} {X1.M14 sg13_lv_nmos 0.3 0.13 out pd vss vss}
 
+# Cascode bias
+lappend row {X1.MCR sg13_lv_nmos 0.3 5 vcasc vcasc tail vss}
+lappend row {X1.MPD sg13_lv_pmos 2 1 vpc vpc avdd avdd} {X1.MPS sg13_lv_pmos 2 1 vcasc vpc avdd avdd}
+lappend row {X1.MPS sg13_lv_pmos 2 1 vcasc vpc avdd avdd} {X1.MPD sg13_lv_pmos 2 1 vpc vpc avdd avdd}
+lappend row {feed vcasc} {feed vpc}
+lappend row {X1.M15 sg13_lv_nmos 0.3 0.13 vcasc pd vss vss} {X1.M16 sg13_lv_pmos 0.5 0.13 vpc pdb avdd avdd}
+
 # DEVICE ROW
 # Every terminal leaves on its own Metal2 column: gates up to the gate
 # channel, drains, sources and bodies down to the lower channel. Devices of
 # L 0.3 um and more sit in the generator's guard ring. At L 0.13 um the
-# generator's gate and diffusion vias come too close, so those devices get
-# no ring, their diffusions are carried down on Metal1 and a tap is drawn
-# beside each.
+# generator's gate and diffusion vias come too close, and at W 0.3 um its
+# gate contacts at both ends come within 0.14 um of the diffusion contacts,
+# so those devices get no ring, their diffusions are carried down on Metal1
+# and a tap is drawn beside each.
 
 # The reset switch joins ci and out, so its source column steps 1.5 um
 # aside before it runs down beside the drain column.
@@ -175,7 +189,7 @@ foreach entry $row {
         continue
     }
     lassign $entry name model w l d g s b
-    set ringed [expr {$l > 0.2}]
+    set ringed [expr {$l > 0.2 && $w > 0.3}]
     if {$ringed} {
         set cell [kit_cell $model {D G S B} w $w l $l nf 1 guard 1 topc 1 botc 1 viagate 0 viasrc 0 viadrn 0]
     } else {
@@ -240,11 +254,10 @@ set row_end $cursor
 # CHANNEL TRACKS
 # Order chosen so that a, b, x and inn never run beside out, and a has
 # supplies on both sides. out is nearest the devices, so its columns never
-# run beside ci's down the channel, and the hold gate's nets are farthest
-# from the summing-node buses.
+# run beside ci's down the channel.
 set pitch 0.8
-set upper_nets {p1 p1b dp dpb dn dnb p1a p1ab p2a p2ab p2 p2b hold holdb rst rstb pd pdb inn vcm nd n1 ibias}
-set lower_nets {out avdd vin vrefp vrefn a vss b vcm x inn ci pdb nd tail n1 ibias holdm holdn hold holdb}
+set upper_nets {p1 p1b dp dpb dn dnb p1a p1ab p2a p2ab p2 p2b hold holdb rst rstb pd pdb inn vcm nd n1 ibias vcasc vpc}
+set lower_nets {out avdd vin vrefp vrefn a vss b vcm x inn ci pdb nd tail n1 ibias d1 d2 vcasc vpc}
 set upper_base [expr {$top + 1.0}]
 set lower_base [expr {$bottom - 1.0}]
 array set track {}
@@ -343,10 +356,10 @@ proc join_across {row column} {
     rect metal6 [expr {$x1 + $contact - 0.1}] [expr {$y + 2.0}] [expr {$x2 - $contact + 0.1}] [expr {$y + $contact}]
 }
 proc join_down {row column} {
+    join_below [column_x $column] [row_y $row] [row_y [expr {$row - 1}]]
+}
+proc join_below {x y1 y2} {
     global plate contact
-    set x [column_x $column]
-    set y1 [row_y $row]
-    set y2 [row_y [expr {$row - 1}]]
     rect metal5 [expr {$x - $plate}] [expr {$y1 - $plate + 0.1}] [expr {$x - 1.5}] [expr {$y2 + $plate - 0.1}]
     rect metal6 [expr {$x + 2.0}] [expr {$y1 - $contact + 0.1}] [expr {$x + $contact}] [expr {$y2 + $contact - 0.1}]
 }
@@ -413,6 +426,22 @@ foreach row {1 2 4 5} {
 vwire metal3 $out_x [expr {$out_low - 0.15}] [expr {$out_top + 0.15}] 0.3
 cut via3 $out_x $out_top
 rise out $out_x $out_top
+
+# REFERENCE DECOUPLING
+# A column of five units each for vcm, vrefp and vrefn, left of a's exit and
+# beyond the extractor's halo from it. Top plates go to the reference's bus
+# and bottom plates to vss.
+set decap_x [expr {$a_out - 20.0}]
+foreach net {vcm vrefp vrefn} {
+    for {set row 2} {$row < 7} {incr row} {
+        place $unit $decap_x [row_y $row]
+        if {$row > 2} { join_below $decap_x [row_y $row] [row_y [expr {$row - 1}]] }
+    }
+    lassign [row_exit $decap_x [row_y 6] 1] bottom_x bottom_y top_x top_y
+    rise vss $bottom_x $bottom_y
+    rise $net $top_x $top_y
+    set decap_x [expr {$decap_x - 18.0}]
+}
 
 # Dummy plates tied together in the gap between the two top-left dummies.
 set tie_x [expr {([column_x 0] + [column_x 1]) / 2.0 + 1.5}]
@@ -497,7 +526,7 @@ foreach key [array names span] {
     set high [expr {max($high, $low + 0.3)}]
     hwire metal3 $track($channel,$net) [expr {$low - 0.15}] [expr {$high + 0.15}]
 }
-set ports {avdd vss vin vrefp vrefn vcm out p1 p1b p1a p1ab p2 p2b p2a p2ab dp dpb dn dnb rst rstb ibias pd}
+set ports {avdd vss vin vrefp vrefn vcm out p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb dp dpb dn dnb rst rstb ibias pd}
 set number 1
 foreach net $ports {
     set channel [expr {[info exists span(lower,$net)] ? "lower" : "upper"}]
