@@ -87,10 +87,11 @@ layout-plot: build/layout/sumwake_int1.gds
 	$(PYTHON_EXE) layout/plot.py $< sumwake_int1 doc/plots/int1_layout.png
 
 # LAYOUT RULES
-# LU.b and the wide-line spacing rules on one GDS: make layout-rules GDS=path
+# LU.b and the wide-line spacing rules on one GDS: make layout-rules GDS=path,
+# and NETLIST=path to require the top cell's subcircuit in that netlist.
 layout-rules:
 	@test -n "$(GDS)" || { echo "layout-rules needs GDS=path"; exit 1; }
-	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
+	$(PYTHON_EXE) scripts/layout_rules.py $(GDS) $(NETLIST)
 
 # REAL-NUMBER MODEL
 # The model bench builds its own copy in each run folder; this one checks

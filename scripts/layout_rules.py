@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 
 import klayout.db as db
@@ -49,6 +50,19 @@ def load(path):
     if len(tops) != 1:
         raise SystemExit(f"{path} has {len(tops)} top cells, not one")
     return layout, tops[0]
+
+
+# The netlist, where given, must hold a subcircuit named as the top cell, so
+# the figures are known to belong to the extracted block.
+def check_netlist(path, top):
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise SystemExit(f"cannot read {path}: {error}")
+    names = re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)
+    if top.name.lower() not in (name.lower() for name in names):
+        raise SystemExit(f"{path} has no subcircuit {top.name}")
 
 
 def region(layout, top, layer):
@@ -115,9 +129,11 @@ def wide_spacing(metal, dbu, width, run, space):
 
 
 def main(arguments):
-    if len(arguments) != 1:
-        raise SystemExit("usage: layout_rules.py GDS")
+    if len(arguments) not in (1, 2):
+        raise SystemExit("usage: layout_rules.py GDS [NETLIST]")
     layout, top = load(arguments[0])
+    if len(arguments) == 2:
+        check_netlist(arguments[1], top)
     dbu = layout.dbu
 
     count, area = latchup(layout, top)

@@ -84,4 +84,19 @@ test garbled {a file that is not a stream fails} -body {
     figures garbled
 } -returnCodes error -match glob -result {cannot read*}
 
+# NETLIST OF THE BLOCK
+set cells [file join $root tests cases layout_rules_cells.spice]
+
+test netlist-match {a netlist with the top cell's subcircuit lets the figures through} -body {
+    exec $python $script [file join $folder clean.gds] $cells
+} -match glob -result {lu_b_violations = 0*wide_space_violations = 0}
+
+test netlist-other {a netlist of other cells fails} -body {
+    exec $python $script [file join $folder clean.gds] [file join $root tests cases layout_rules_other.spice]
+} -returnCodes error -match glob -result {*has no subcircuit top}
+
+test netlist-missing {a missing netlist fails} -body {
+    exec $python $script [file join $folder clean.gds] [file join $folder no_such.spice]
+} -returnCodes error -match glob -result {cannot read*}
+
 cleanupTests
