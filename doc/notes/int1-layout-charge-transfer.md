@@ -57,6 +57,27 @@ later move of inn's column (design note "int1 offset on the extraction") it
 gives 0.161, 0.175 and 0.151 % at typical, slow and fast, against 0.161,
 0.177 and 0.147 % on the schematic.
 
+## After the cascoded op-amp
+
+The layout was redrawn for the schematic with the cascoded op-amp, the
+hold gate outside the cell and 0.5 pF of decoupling on each reference. The
+array, its exits and the trim were kept as they were. The decoupling units
+stand in three columns left of a's exit, more than 8 um from it, and reach
+their buses from the left end of the lower channel. The vcm bus therefore
+crosses a's Metal4 rise, which the extraction gives as 0.055 fF from a to
+vcm.
+
+| Corner | cte_pct, schematic | cte_pct, extraction |
+|---|---|---|
+| typ_1p20V_27C | 0.0092 % | 0.0147 % |
+| slow_1p08V_0C | 0.0228 % | 0.0176 % |
+| fast_1p32V_70C | 0.0043 % | 0.0122 % |
+
+The extraction figures are from `signoff run signoff/sumwake_int1.toml -j 2`.
+int1_step through signoff/sumwake.toml, which takes the same extraction,
+gives 0.0147 % at typical. a to b, x, inn and ci is unchanged at 4.92 fF
+(a to ci 0.10 fF), and b, x and inn to out is 0.32 fF.
+
 ## Driven-plate coupling budget
 
 The budget of 0.25 fF from a to b, x, inn and ci cannot hold for a to b

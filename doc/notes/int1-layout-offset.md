@@ -33,3 +33,16 @@ the extraction (`signoff sim signoff/sumwake.toml int1_offset --corner
 typ_1p20V_27C -j 1`, 12.7 minutes of CPU) the mean is 0.30 mV and mean plus
 3 sigma is 0.61 mV, against 0.11 and 0.27 mV on the schematic. The
 30-sample runs at slow and fast have not been made.
+
+## After the cascoded op-amp
+
+The hold gate now sits in the clock generator, so hold and holdb reach the
+cell as ports and run only on their own tracks of the gate channel, up to
+the gates of M13 and M14. inn's column was kept 9 um beyond M14's gate
+column. The extraction of the redrawn layout gives 0.031 fF from each of
+hold and holdb to inn, and none from pd to inn.
+
+With int1 from that extraction, `signoff sim signoff/sumwake.toml
+int1_offset --corner typ_1p20V_27C --samples 2` gives 0.065 and 0.141 mV on
+the two mismatch samples (42 s of CPU for both). The 30-sample runs on this
+layout have not been made.

@@ -32,6 +32,16 @@ for a PMOS) is drawn 1 um to the left of each. The first NWell around such
 a tap enclosed it by only 0.03 um (NW.e), so the well is now at least
 0.65 um either side of the tap's centre.
 
+## W 0.3 um devices in a ring
+
+The cascode bias diode MCR (W 0.3 um, L 5 um) was first drawn in the guard
+ring like every device of L 0.3 um and more. The deck reported M1.d at both
+of its diffusion straps and M1.b eight times around them. At W 0.3 um the
+generator's gate contacts at both ends come within 0.14 um of the diffusion
+contacts, so no strap or via1 pad of the least area fits between them. Every
+device of W 0.3 um is now drawn like the L 0.13 um devices below, without a
+ring and with a tap beside it.
+
 ## rppd without EXTBlock
 
 LVS found no rppd, because Magic writes no EXTBlock (111/0) over it.
@@ -50,7 +60,13 @@ is at least 0.6 um long.
 
 ## Result
 
+The layout follows the schematic with the hold gate outside the cell (hold
+and holdb are ports), 0.5 pF of decoupling on each of vcm, vrefp and vrefn,
+and the cascoded op-amp.
+
 | Check | Result | Run |
 |---|---|---|
-| DRC, kit's KLayout deck | 0 violations | `signoff run signoff/sumwake_int1.toml --only drc,lvs` |
-| LVS | the 72 devices and 23 ports of the schematic match | same |
+| DRC, kit's KLayout deck | 0 violations | `signoff run signoff/sumwake_int1.toml -j 2` |
+| LVS | 73 devices, 39 nets and the 25 ports of the schematic match | same |
+| LU.b, own check | 0 | same, bench int1_layout_rules (`make layout-rules`) |
+| wide-line spacing, own check | 0 on Metal1 to Metal5 and TopMetal2 | same |
