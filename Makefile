@@ -7,10 +7,10 @@ CELLS := $(basename $(notdir $(wildcard xschem/sumwake_*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq seq-bench seq-reset seq-flow layout-rules model deps test loop loop-inputs crossings sweep \
+.PHONY: all netlists seq seq-bench seq-reset seq-flow layout layout-plot layout-rules model deps test loop loop-inputs crossings sweep \
     model-spectrum wakeup-plot clean
 
-all: netlists seq model
+all: netlists seq model layout
 
 netlists: $(NETLISTS)
 
@@ -64,12 +64,34 @@ seq-flow:
 build/seq:
 	mkdir -p $@
 
-# LAYOUT RULES
-# LU.b and the wide-line spacing rules on one GDS: make layout-rules GDS=path
+# DRAWN FIRST INTEGRATOR
 PYTHON_EXE ?= python3
+MAGIC_RC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/sumwake_int1.gds build/lvs/sumwake_int1.spice
+
+build/layout/sumwake_int1.gds: layout/sumwake_int1.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/sumwake_int1.tcl > build/layout/sumwake_int1.log 2>&1
+	@grep -q '^sumwake_int1 ' build/layout/sumwake_int1.log || { echo "magic stopped; see build/layout/sumwake_int1.log"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@ sumwake_int1
+
+# The layout is compared with the schematic less its estimated wire loads,
+# which the extraction replaces.
+build/lvs/sumwake_int1.spice: build/xschem/sumwake_int1.spice
+	mkdir -p build/lvs
+	grep -v -i ' cparasitic ' $< > $@
+
+# Picture of the drawn layout for the documents.
+layout-plot: build/layout/sumwake_int1.gds
+	mkdir -p doc/plots
+	$(PYTHON_EXE) layout/plot.py $< sumwake_int1 doc/plots/int1_layout.png
+
+# LAYOUT RULES
+# LU.b and the wide-line spacing rules on one GDS: make layout-rules GDS=path,
+# and NETLIST=path to require the top cell's subcircuit in that netlist.
 layout-rules:
 	@test -n "$(GDS)" || { echo "layout-rules needs GDS=path"; exit 1; }
-	$(PYTHON_EXE) scripts/layout_rules.py $(GDS)
+	$(PYTHON_EXE) scripts/layout_rules.py $(GDS) $(NETLIST)
 
 # REAL-NUMBER MODEL
 # The model bench builds its own copy in each run folder; this one checks
