@@ -227,7 +227,9 @@ run that covers it.
        dummies or grounded strips only. a couples 4.8 fF to b, the units'
        own plate fringe and a ratio trim, both matched on Ci1, so the
        0.25 fF budget is missed and listed.
-     - int1_coupling in signoff/sumwake_int1.toml.
+     - int1_coupling and int1_layout_rules in signoff/sumwake_int1.toml;
+       the a to b budget is listed in signoff/pending
+       (int1_driven_plate_coupling).
    * - R17
      - Whole-loop runs at other inputs stopped with 'timestep too small'
        after 107 to 335 clocks.
