@@ -109,3 +109,17 @@ with the former op-amp, wakeup then ran its 278 clocks at fast (buffered
 clock and the new settling delay, from an operating point, 2.5 s of CPU a
 clock) and at slow (all four changes, 2.8 s a clock), with every decision
 right.
+
+## The record after the fix
+
+`make loop` on the landed design (cascoded op-amp 1, buffered clock,
+sharpened settling delay, uic start, sparse solver) ran 1011 of its 2125
+clocks at typical in 3273 s of CPU (3.2 s a clock, 449 accepted time points a
+clock) and then stopped with 'timestep too small', 25 ns after a rising clock
+edge. In that window the strobe has risen with p1 and the settling delay's
+long inverters are returning, so a slow edge still meets a fast gate there.
+The fix has cut the stops from one in about 100 clocks to one in about 1000,
+which is enough for wakeup (278 clocks) but not for the record. The next
+steps are a settling delay whose return edge is as sharp as its clock edge,
+and a measure of the cost of chgtol 1e-14, under which the short reproducer
+ran through at about 4 s a clock.
