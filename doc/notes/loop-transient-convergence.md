@@ -118,8 +118,8 @@ clocks at typical in 3273 s of CPU (3.2 s a clock, 449 accepted time points a
 clock) and then stopped with 'timestep too small', 25 ns after a rising clock
 edge. In that window the strobe has risen with p1 and the settling delay's
 long inverters are returning, so a slow edge still meets a fast gate there.
-The fix has cut the stops from one in about 100 clocks to one in about 1000,
-which is enough for wakeup (278 clocks) but not for the record. The next
+Before the fix the runs stopped after 29 to 201 clocks. This run went about
+1000, which carries wakeup (278 clocks) but not the record. The next
 steps are a settling delay whose return edge is as sharp as its clock edge,
 and a measure of the cost of chgtol 1e-14, under which the short reproducer
 ran through at about 4 s a clock.
