@@ -130,9 +130,9 @@ run that covers it.
      - The clock generator is built from gate delays, with two or three
        switching events at each clock edge. wakeup takes 2.5 to 3.5 s of
        CPU a clock. reltol 1e-3 was not kept, because every corner stopped
-       at it. The 2125-clock loop_tt record still needs about 90 minutes of
-       one core, so it runs outside CI by make loop, and
-       loop_sndr_transistors stays listed.
+       at it. The 2125-clock loop_tt record still needs about 115 minutes
+       of one core, so it runs outside CI by make loop, where it stopped at
+       clock 1011, and loop_sndr_transistors stays listed.
      - clkgen_phases at every corner and crossing; wakeup at every corner;
        make loop.
    * - R8a
@@ -238,8 +238,8 @@ run that covers it.
        time step. The clock reaches the pin from a kit buffer with fast
        source edges, and the generator's settling delay is sharpened in
        steps (design note on whole-loop transient runs).
-     - wakeup at every corner; make loop-inputs (not yet run on the new
-       generator).
+     - wakeup at every corner. Not cured for the record: make loop stopped
+       at clock 1011; make loop-inputs is not yet run on the new generator.
    * - S4
      - Found in simulation: with the cascode bias source gated from the
        mirror node, pd release left op-amp 1 dead 50 us later at slow.
