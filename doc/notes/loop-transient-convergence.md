@@ -123,3 +123,14 @@ Before the fix the runs stopped after 29 to 201 clocks. This run went about
 steps are a settling delay whose return edge is as sharp as its clock edge,
 and a measure of the cost of chgtol 1e-14, under which the short reproducer
 ran through at about 4 s a clock.
+
+## Charge tolerance
+
+The first clean-clone CI run on the drawn int1 stopped twice at typical:
+wakeup at clock 151, 26 ns after a falling clock edge, and wake_modes at a
+rising clock edge. Slow and fast ran through. The same two decks at
+ngspice's default chgtol (1e-14 instead of 1e-13) ran through, wake_modes
+to its end and wakeup past the point of its stop (160 clocks), but at about
+6.8 s of CPU a clock (860 accepted time points a clock) against 3.2 to 3.5 s.
+The whole-loop decks now run at the default, so the cost of the runs in CI
+has doubled (listed in signoff/pending as ci_budget).
