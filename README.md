@@ -13,7 +13,7 @@ power-down release.
  vin ---->[ int1: Cs1 merged DAC, C3, Ci1 ]--v1-->[ int2: Cs2, Cd2, C3, Ci2 ]--v2-->[ comp + SR ]--+--> y
                 ^ vrefp/vrefn by y                      ^ vrefp/vrefn by y                       |
                 +-------------------[ dac select: p2 & y, p2 & !y ]<-----------------------------+
- clk ----->[ clkgen: p1 p1a p2 p2a, strobe; runs while run ]   [ bias: beta multiplier, rppd, start-up, pd ]
+ clk ----->[ clkgen: p1 p1a p2 p2a hold, strobe; runs while run ]   [ bias: beta multiplier, rppd, start-up, pd ]
  clk, pd, wake[2:0] -->[ seq (RTL, kit cells): run, rst, ready ]
 ```
 
@@ -23,102 +23,88 @@ gives the noise transfer function (1 - 1/z)^2.
 
 ## Results
 
-Every figure below is from the schematic (transistor level, with junction
-areas and estimated wire loads) unless the row says otherwise, and names the
-bench that made it. One bench at one corner is rerun with `signoff sim
-signoff/sumwake.toml BENCH --corner CORNER`.
+Every figure below names the bench that made it and says whether it comes
+from the schematic (transistor level, with junction areas and estimated wire
+loads), from the extracted layout (int1, which is drawn) or from the model.
+Unless a row says otherwise, the figures are from the clean-clone CI run of
+commit {COMMIT} (`make test`, which runs `signoff run` on
+signoff/sumwake.toml and signoff/sumwake_int1.toml). In signoff/sumwake.toml
+int1 is simulated from its extraction and every other block from its
+schematic. Corners are typ_1p20V_27C, slow_1p08V_0C (wcs passives) and
+fast_1p32V_70C (bcs passives). One bench at one corner is rerun with
+`signoff sim signoff/sumwake.toml BENCH --corner CORNER`.
 
-The rows of the specification, from the CI configuration run on a clean
-clone (`signoff run signoff/sumwake.toml`) unless the last column says
-otherwise. Corners are typ_1p20V_27C, slow_1p08V_0C (wcs passives) and
-fast_1p32V_70C (bcs passives).
-
-| Row | Limit | typical | slow | fast | Source and run |
+| Row | Limit | typical | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| int1 charge-transfer error | < 0.2 % | 0.161 % | 0.177 % | 0.147 % | schematic, int1_step at reltol 1e-5 (design note "int1 charge-transfer error depends on reltol"); the row is stated on the extracted layout, which is not drawn yet |
-| op-amp 1 phase margin, worse phase | > 60 deg | 77.7 | 79.7 | 75.1 | schematic, int1_loop |
-| op-amp 2 phase margin, worse phase | > 60 deg | 87.0 | 87.9 | 86.1 | schematic, int2_loop |
-| int1 offset, mean -/+ 3 sigma, 30 samples | within 2 mV | -0.06 to 0.27 mV | -0.03 to 0.22 mV | -0.82 to -0.39 mV | schematic, int1_offset at reltol 1e-5 (design note "int1 offset bench at reltol 1e-4") |
-| bias start-up, release and supply ramp | < 10 us | 0.16 us | 0.18 us | 0.15 us | schematic, bias_start |
-| READY after release, wake = 7 | <= 16 clocks | 10 | 10 | 10 | schematic, wakeup |
-| ones-density, 256 cycles after READY, 0.2 V DC | 0.74 to 0.76 | 0.746 | 0.750 | 0.746 | schematic, wakeup |
-| active power, both supplies | < 40 uW | 14.0 uW | 9.2 uW | 22.0 uW | schematic, wakeup (the row is judged at typical) |
-| power-down current, analog supply, 70 C | < 0.5 uA | 0.040 uA | 0.013 uA | 0.157 uA | schematic, powerdown |
-| SNDR on transistors, 0.2 V sine | >= 62 dB | not measured | | | loop_tt needs about three hours of one core; listed in signoff/pending |
-| ready after each of four releases (pd mid-conversion, 8 us pulse, clock stopped), wake = 5 | 8 clocks | 8 | 8 | 8 | schematic, wake_modes (project row) |
-| reset after each release, wake = 5 | 6 clocks | 6 | 6 | 6 | schematic, wake_modes (project row) |
-| pd to ready low | < 50 ns | 2.9 ns | 3.2 ns | 2.8 ns | schematic, wake_modes (project row) |
-| pd to every switch open | < 500 ns | 170 ns | 225 ns | 147 ns | schematic, wake_modes (project row) |
-| density against the model, SNDR on the model, noise | | not built | | | listed in signoff/pending |
+| int1 charge-transfer error | < 0.2 % | {int1_charge_transfer_error@typ} % | {int1_charge_transfer_error@slow} % | {int1_charge_transfer_error@fast} % | extracted int1, int1_step at reltol 1e-5 |
+| op-amp 1 phase margin, worse phase | > 60 deg | {opamp1_phase_margin@typ} | {opamp1_phase_margin@slow} | {opamp1_phase_margin@fast} | schematic, int1_loop on its copy of the integrator (the row is stated on the extraction; listed) |
+| op-amp 2 phase margin, worse phase | > 60 deg | {opamp2_phase_margin@typ} | {opamp2_phase_margin@slow} | {opamp2_phase_margin@fast} | schematic, int2_loop |
+| int1 offset, mean -/+ 3 sigma, 30 samples | within 2 mV | {int1_offset@typ} mV | {int1_offset@slow} mV | {int1_offset@fast} mV | extracted int1, int1_offset |
+| bias start-up, release and supply ramp | < 10 us | {bias_startup@typ} us | {bias_startup@slow} us | {bias_startup@fast} us | schematic, bias_start |
+| READY after release, wake = 7 | <= 16 clocks | {wake_ready@typ} | {wake_ready@slow} | {wake_ready@fast} | wakeup |
+| ones-density, 256 cycles after READY, 0.2 V DC | 0.74 to 0.76 | {wake_density@typ} | {wake_density@slow} | {wake_density@fast} | wakeup |
+| density against the model, same cycles | <= 0.02 | {model_agreement@typ} | {model_agreement@slow} | {model_agreement@fast} | wakeup, transistors and model |
+| active power, both supplies | < 40 uW | {active_power@typ} uW | ({wake_power@slow}) | ({wake_power@fast}) | wakeup (the row is judged at typical) |
+| power-down current, analog supply, 70 C | < 0.5 uA | {powerdown_current@typ} uA | {powerdown_current@slow} uA | {powerdown_current@fast} uA | schematic, powerdown |
+| SNDR on the model, 0.2 V sine | >= 62 dB | {model_sndr@typ} dB | {model_sndr@slow} dB | {model_sndr@fast} dB | model bench, parameters from the block decks of the same corner |
+| stretch: SNDR on the model | >= 68 dB | {model_sndr_stretch@typ} dB | {model_sndr_stretch@slow} dB | {model_sndr_stretch@fast} dB | model bench (printed, gates nothing) |
+| stretch: in-band input noise, estimate from .noise | < 30 uV | {inband_noise_stretch@typ} uV | {inband_noise_stretch@slow} uV | {inband_noise_stretch@fast} uV | model bench (printed, gates nothing) |
+| SNDR on transistors, 0.2 V sine | >= 62 dB | not measured | | | loop_tt runs outside CI (`make loop`); on this design it stopped at clock 1011 of 2125, listed in signoff/pending |
+| sequencer bench failures | 0 | {seq_bench@typ} | | | seq_bench, Icarus, RTL and synthesised cells |
+| sequencer outputs unknown after reset | 0 | {seq_reset@typ} | | | seq_reset, Icarus |
+| sequencer routing, antenna and DRC violations | 0 | {seq_route@typ} | | | seq_flow, stock OpenROAD flow |
+| sequencer worst slack, slow and fast, 5 % derate | >= 0 ns | {seq_slack@typ} ns | | | seq_flow, kit Liberty 1.08 V 125 C and 1.32 V -40 C |
 
-Block figures held by the project's own rows, same run:
+The drawn int1, in its own configuration (signoff/sumwake_int1.toml, kind
+analog), from the same CI run:
 
-| Figure | typical | slow | fast | Bench |
-|---|---|---|---|---|
-| non-overlap gap | 78 ns | 104 ns | 68 ns | clkgen_phases |
-| p1a and p2a ahead of p1 and p2 | 88 ns | 117 ns | 74 ns | clkgen_phases |
-| comparator delay at 1 mV | 2.2 ns | 4.3 ns | 1.5 ns | comp_decide |
-| op-amp 1 open-loop gain | 60.5 dB | | 60.2 dB (worst) | opamp_open |
-| ib1 | 1.00 uA | 0.74 uA | 1.40 uA | bias_start |
-| READY on the sequencer's cells (transistors) | 10 clocks | | | seq_cells |
+| Check | Result |
+|---|---|
+| DRC, kit's KLayout deck | {INT1_DRC} |
+| LVS | {INT1_LVS} |
+| int1 charge-transfer error on the extraction | {i1:int1_charge_transfer_error@typ} %, {i1:int1_charge_transfer_error@slow} %, {i1:int1_charge_transfer_error@fast} % (typical, slow, fast) |
+| coupling from Cs1's driven plate a to b, x, inn and ci | {i1:int1_driven_plate_coupling@typ} fF against 0.25 fF (listed: a to b is the units' own plate fringe and a ratio trim, both matched on Ci1) |
+| coupling from b, x and inn to out | {i1:int1_output_coupling@typ} fF against 1 fF |
+| LU.b and wide-line spacing, own check | {i1:int1_lu_b@typ} and {i1:int1_wide_space@typ} violations |
+| planted faults | {INT1_FAULTS} |
 
-The wakeup bench also prints the integrators' largest excursion from vcm over
-the 256 cycles, transients at the phase edges included: v1 391, 367 and
-351 mV and v2 204, 183 and 222 mV at typical, slow and fast. The 0.30 V swing
-budget holds the outputs at the end of each phase, which it prints beside
-them: v1 249, 236 and 272 mV and v2 178, 159 and 205 mV at typical, slow and
-fast.
+Block figures held by the project's own rows, same run (schematic):
 
-wakeup also counts the comparator's decisions over the same cycles: strobes
-after which y is more than 10 % from a rail 1 us later, and decisions against
-the sign of v2 - vcm where v2 is more than 10 mV from vcm. Both counts are 0
-at every corner (project rows wake_undecided and wake_wrong). The dead band
-of 10 mV leaves out the comparator's offset in the loop, about +7 mV at typical, which the loop
-shapes away (design note "Decisions against the sign of v2 in the whole loop").
+| Figure | Limit | typical | slow | fast | Bench |
+|---|---|---|---|---|---|
+| op-amp 1 open-loop gain | >= 80 dB | {opamp1_gain@typ} dB | {opamp1_gain@slow} dB | {opamp1_gain@fast} dB | opamp_open |
+| op-amp 1 stack, smallest Vds - Vdsat | >= 50 mV | {opamp1_saturation@typ} mV | {opamp1_saturation@slow} mV | {opamp1_saturation@fast} mV | opamp_open |
+| op-amp 1 start after pd release | < 10 us | {opamp1_start@typ} us | {opamp1_start@slow} us | {opamp1_start@fast} us | opamp_start |
+| ib1 | 0.6 to 1.6 uA | {bias_current@typ} uA | {bias_current@slow} uA | {bias_current@fast} uA | bias_start |
+| non-overlap gap | >= 1 ns | {clock_nonoverlap@typ} ns | {clock_nonoverlap@slow} ns | {clock_nonoverlap@fast} ns | clkgen_phases |
+| p1a ahead of p1 | >= 1 ns | {clock_advance_p1@typ} ns | {clock_advance_p1@slow} ns | {clock_advance_p1@fast} ns | clkgen_phases |
+| hold off to p2 on | >= 1 ns | {clock_hold_before_p2@typ} ns | {clock_hold_before_p2@slow} ns | {clock_hold_before_p2@fast} ns | clkgen_phases |
+| p1 off to hold off | >= 15 ns | {clock_p1_before_hold@typ} ns | {clock_p1_before_hold@slow} ns | {clock_p1_before_hold@fast} ns | clkgen_phases |
+| comparator delay at 1 mV | < 200 ns | {comparator_delay@typ} ns | {comparator_delay@slow} ns | {comparator_delay@fast} ns | comp_decide |
+| strobes left undecided, 256 cycles | 0 | {wake_undecided@typ} | {wake_undecided@slow} | {wake_undecided@fast} | wakeup |
+| decisions against the sign of v2 | 0 | {wake_wrong@typ} | {wake_wrong@slow} | {wake_wrong@fast} | wakeup |
+| ready after each of four releases, wake = 5 | 8 clocks | {mode_ready_first@typ} | {mode_ready_first@slow} | {mode_ready_first@fast} | wake_modes |
+| pd to every switch open | < 500 ns | {mode_pd_open@typ} ns | {mode_pd_open@slow} ns | {mode_pd_open@fast} ns | wake_modes |
 
-The wakeup and loop_tt decks run the sequencer's RTL through ngspice's
-d_cosim (Icarus) behind the kit's buffer cells, because its standard cells on
-transistors stopped the long runs; the cells themselves are run on
-transistors by seq_cells. Active power therefore counts the analog blocks
-and the sequencer's output buffers, not its flip-flops.
+The crossings of the specification's ranges (slow and hot, fast and hot at
+1.08 V, fast and cold at 1.32 V, passives crossed against transistors) are run
+outside CI by `make crossings` and recorded in doc/crossings.rst. Op-amp 1's
+gain misses its 80 dB project row there by 0.8 dB at ff 1.08 V 70 C.
 
-Run times on one core, from the clean-clone CI run of this configuration:
-wakeup took 24, 30 and 23 minutes of CPU at typical, slow and fast (278 clocks, 5 to 7 s a clock with the
-settling at every phase edge), so its limit is 60 minutes. wake_modes took 3.7 minutes at typical in a run
-of its own (signoff sim, 48 clocks). The block benches were timed one run at a
-time with `signoff sim -j 1` (user and system CPU of the whole call):
+The wakeup and wake_modes decks run the sequencer's RTL through ngspice's
+d_cosim (Icarus) behind the kit's buffer cells, so active power counts the
+analog blocks and the sequencer's output buffers, not its flip-flops. The
+sequencer's cells run on transistors in seq_cells. The whole-loop decks take
+the clock from a kit buffer and start from zero node voltages in power-down
+(design note "Whole-loop transient runs stop with 'timestep too small'").
 
-| Bench | typical | slow | fast | minutes |
-|---|---|---|---|---|
-| int1_offset, one sample | 21 s | 20 s | 23 s | 1 |
-| int1_step (reltol 1e-5) | 95 s | 99 s | 97 s | 3 |
-| powerdown | 37 s | 35 s | 34 s | 1 |
-| clkgen_phases | 38 s | 47 s | 39 s | 2 |
-| comp_decide | 37 s | 36 s | 33 s | 1 |
-| bias_start | 8 s | 7 s | 7 s | 1 |
-| dac_select, opamp_open, int1_loop, int2_loop | 2 to 3 s | 2 to 3 s | 2 to 3 s | 1 |
-| seq_cosim | 41 s | | | 2 |
-| seq_cells | 195 s | | | 5 |
+### Run times
 
-The block benches then take about 46 core-minutes over the CI
-configuration, 32 of them in int1_offset's 90 samples. The whole CI run took 42 minutes on 8 cores
-(52 minutes before these cuts), over the 30 minutes aimed at, and still more
-than the 150 core-minutes that a 2-core machine allows (listed in
-signoff/pending). The 2048-sample loop_tt
-record would take about three hours at that rate, so it is stopped in CI at
-20 minutes and listed; `make loop` runs it with a limit of four hours. Two
-clock generators from gate delays, meant to cut that cost, were tried and
-have not landed, because whole-loop runs on them stopped at some corners
-(design note "Clock generator from gate delays"). A Lewis-Gray comparator
-has not landed for the same reason (design note "Lewis-Gray comparator,
-first cut").
-
-`make loop-inputs` runs the whole loop for 400 clocks at four more inputs
-(a 20 mV sine, a 0.35 V sine, vcm, and vcm - 0.35 V) at typical and slow,
-outside CI. It has not yet been run to its end.
+{RUNTIMES}
 
 The open rows and the parts not built yet are listed in `signoff/pending`,
-which the CI run prints.
+which the CI run prints. The datasheet (doc/datasheet.rst) gives the pins,
+the operation and the wake-up timing.
 
 ## Pins
 
