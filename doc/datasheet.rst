@@ -264,13 +264,12 @@ source, which is the model (the real-number model with parameters from the
 block decks of the same corner), the schematic (transistor level, with
 junction areas and estimated wire loads) or the extracted layout.
 
-Cells that read CI are filled in from the clean-clone CI run of the
-configurations in signoff (``signoff run signoff/sumwake.toml``, and
-``signoff run signoff/sumwake_int1.toml`` for the drawn int1), except the
-SNDR on transistors, which comes from ``make loop``. The other figures come
-from single runs of one bench at one corner on the current design
-(``signoff sim signoff/sumwake.toml BENCH --corner CORNER``), named in the
-last column, and the CI run replaces them.
+The figures come from the clean-clone CI run of the configurations in
+signoff (``signoff run signoff/sumwake.toml``, and ``signoff run
+signoff/sumwake_int1.toml`` for the drawn int1) named in the README's
+results, except those marked as single runs, which come from ``signoff sim
+signoff/sumwake.toml BENCH --corner CORNER`` on the same design with int1 on
+its schematic.
 
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -287,9 +286,9 @@ Rows of the specification
      - Source and run
    * - int1 charge-transfer error, extracted
      - < 0.2 %
-     - CI
-     - CI
-     - CI
+     - {int1_charge_transfer_error@typ#}
+     - {int1_charge_transfer_error@slow#}
+     - {int1_charge_transfer_error@fast#}
      - extracted layout, int1_step
    * - int1 charge-transfer error, schematic
      - < 0.2 %
@@ -299,90 +298,88 @@ Rows of the specification
      - schematic, int1_step (single runs)
    * - Op-amp 1 phase margin, worse phase, extracted
      - > 60 deg
-     - CI
-     - CI
-     - CI
+     - not run
+     - not run
+     - not run
      - extracted layout, int1_loop, once it breaks the loop inside the drawn
        cell (open rows below)
    * - Op-amp 1 phase margin, worse phase, schematic
      - > 60 deg
-     - 84.5 deg
-     - 86.2 deg
-     - 81.7 deg
-     - schematic, int1_loop (single runs)
+     - {opamp1_phase_margin@typ#}
+     - {opamp1_phase_margin@slow#}
+     - {opamp1_phase_margin@fast#}
+     - schematic, int1_loop
    * - Op-amp 2 phase margin, worse phase
      - > 60 deg
-     - 89.4 deg
-     - 90.3 deg
-     - 88.3 deg
-     - schematic, int2_loop (single runs)
+     - {opamp2_phase_margin@typ#}
+     - {opamp2_phase_margin@slow#}
+     - {opamp2_phase_margin@fast#}
+     - schematic, int2_loop
    * - int1 offset, mean -/+ 3 sigma, 30 samples
      - within +/-2 mV
-     - CI
-     - CI
-     - CI
+     - {int1_offset@typ#}
+     - {int1_offset@slow#}
+     - {int1_offset@fast#}
      - schematic, int1_offset
    * - Bias start-up, release and supply ramp
      - < 10 us
-     - CI
-     - CI
-     - CI
+     - {bias_startup@typ#}
+     - {bias_startup@slow#}
+     - {bias_startup@fast#}
      - schematic, bias_start
    * - Ready after release, wake = 7
      - <= 16 clocks
-     - CI
-     - CI
-     - CI
+     - {wake_ready@typ#}
+     - {wake_ready@slow#}
+     - {wake_ready@fast#}
      - schematic, wakeup
    * - Ones-density, 256 cycles after ready, 0.2 V DC
      - 0.74 to 0.76
-     - CI
-     - CI
-     - CI
+     - {wake_density@typ#}
+     - {wake_density@slow#}
+     - {wake_density@fast#}
      - schematic, wakeup
    * - Ones-density against the model, same cycles
      - <= 0.02
-     - CI
-     - CI
-     - CI
+     - {model_agreement@typ#}
+     - {model_agreement@slow#}
+     - {model_agreement@fast#}
      - schematic and model, wakeup
    * - SNDR on transistors, 0.2 V sine at 218.75 Hz
      - >= 62 dB
-     - CI
+     - not measured
      - not run
      - not run
      - schematic, loop_tt by ``make loop`` (typical only)
    * - Active power, both supplies
      - < 40 uW
-     - CI
-     - CI
-     - CI
+     - {active_power@typ#}
+     - {active_power@slow#}
+     - {active_power@fast#}
      - schematic, wakeup (the row is judged at typical)
    * - Power-down current, analog supply, 70 C
      - < 0.5 uA
-     - CI
-     - CI
-     - CI
+     - {powerdown_current@typ#}
+     - {powerdown_current@slow#}
+     - {powerdown_current@fast#}
      - schematic, powerdown
    * - SNDR on the model, 0.2 V sine at 195.3 Hz
      - >= 62 dB (stretch 68 dB)
-     - 69.96 dB
-     - 69.19 dB
-     - 68.03 dB
-     - model, model bench (single runs, below)
+     - {model_sndr@typ#}
+     - {model_sndr@slow#}
+     - {model_sndr@fast#}
+     - model, model bench
    * - In-band input noise, estimated from .noise
      - stretch < 30 uV
-     - 36.1 uV
-     - 30.3 uV
-     - 43.1 uV
-     - model, model bench (single runs, below)
+     - {inband_noise_stretch@typ#}
+     - {inband_noise_stretch@slow#}
+     - {inband_noise_stretch@fast#}
+     - model, model bench
 
-The model figures come from
-``signoff sim signoff/sumwake.toml model --corner CORNER --out RUN -j 1``,
-one corner a run, on the design with the cascoded op-amp 1. The noise is an
-estimate from .noise of both integrators in both phase states, because
-ngspice has no periodic noise analysis and its devices are silent in
-transient. Each of these runs took 155 to 162 s of CPU.
+The model figures come from the CI run's model bench, on the block decks of
+each corner with int1 from its extraction. The noise is an estimate from
+.noise of both integrators in both phase states, because ngspice has no
+periodic noise analysis and its devices are silent in transient.
 
 Block figures
 ~~~~~~~~~~~~~
@@ -402,133 +399,133 @@ above rest on.
      - Source and run
    * - Op-amp 1 open-loop gain
      - >= 80 dB
-     - 83.1 dB
-     - 84.8 dB
-     - 80.2 dB
-     - schematic, opamp_open (single runs)
+     - {opamp1_gain@typ#}
+     - {opamp1_gain@slow#}
+     - {opamp1_gain@fast#}
+     - schematic, opamp_open
    * - Op-amp 1 stack, smallest Vds - Vdsat
      - >= 50 mV
-     - CI
-     - CI
-     - CI
+     - {opamp1_saturation@typ#}
+     - {opamp1_saturation@slow#}
+     - {opamp1_saturation@fast#}
      - schematic, opamp_open
    * - Op-amp 1 start after release, as a follower
      - < 10 us
-     - CI
-     - CI
-     - CI
+     - {opamp1_start@typ#}
+     - {opamp1_start@slow#}
+     - {opamp1_start@fast#}
      - schematic, opamp_start
    * - ib1
      - 0.6 to 1.6 uA
-     - CI
-     - CI
-     - CI
+     - {bias_current@typ#}
+     - {bias_current@slow#}
+     - {bias_current@fast#}
      - schematic, bias_start
    * - Non-overlap gap
      - >= 1 ns
-     - CI
-     - CI
-     - CI
+     - {clock_nonoverlap@typ#}
+     - {clock_nonoverlap@slow#}
+     - {clock_nonoverlap@fast#}
      - schematic, clkgen_phases
    * - p1a ahead of p1, p2a ahead of p2
      - >= 1 ns
-     - CI
-     - CI
-     - CI
+     - {clock_advance_p1@typ#}
+     - {clock_advance_p1@slow#}
+     - {clock_advance_p1@fast#}
      - schematic, clkgen_phases
    * - hold off to p2 on, p2 off to hold on
      - >= 1 ns
-     - CI
-     - CI
-     - CI
+     - {clock_hold_before_p2@typ#}
+     - {clock_hold_before_p2@slow#}
+     - {clock_hold_before_p2@fast#}
      - schematic, clkgen_phases
    * - p1 off to hold off
      - >= 15 ns
-     - CI
-     - CI
-     - CI
+     - {clock_p1_before_hold@typ#}
+     - {clock_p1_before_hold@slow#}
+     - {clock_p1_before_hold@fast#}
      - schematic, clkgen_phases
    * - Every phase off while run is low
      - all
-     - CI
-     - CI
-     - CI
+     - {clock_gating@typ#}
+     - {clock_gating@slow#}
+     - {clock_gating@fast#}
      - schematic, clkgen_phases
    * - Comparator decision at +/-1 mV
      - right
-     - CI
-     - CI
-     - CI
+     - {comparator_decision@typ#}
+     - {comparator_decision@slow#}
+     - {comparator_decision@fast#}
      - schematic, comp_decide
    * - Comparator delay at 1 mV
      - < 200 ns
-     - CI
-     - CI
-     - CI
+     - {comparator_delay@typ#}
+     - {comparator_delay@slow#}
+     - {comparator_delay@fast#}
      - schematic, comp_decide
    * - DAC selects follow p2 and y
      - right
-     - CI
-     - CI
-     - CI
+     - {dac_select@typ#}
+     - {dac_select@slow#}
+     - {dac_select@fast#}
      - schematic, dac_select
    * - Undecided strobes, 256 cycles after ready
      - 0
-     - CI
-     - CI
-     - CI
+     - {wake_undecided@typ#}
+     - {wake_undecided@slow#}
+     - {wake_undecided@fast#}
      - schematic, wakeup
    * - Decisions against the sign of v2 (beyond 10 mV)
      - 0
-     - CI
-     - CI
-     - CI
+     - {wake_wrong@typ#}
+     - {wake_wrong@slow#}
+     - {wake_wrong@fast#}
      - schematic, wakeup
    * - Releases seen (power-up, pd mid-conversion, 8 us pulse, stopped clock)
      - 4
-     - CI
-     - CI
-     - CI
+     - {mode_releases@typ#}
+     - {mode_releases@slow#}
+     - {mode_releases@fast#}
      - schematic, wake_modes
    * - Ready after each release, wake = 5
      - 8 clocks
-     - CI
-     - CI
-     - CI
+     - {mode_ready_first@typ#}
+     - {mode_ready_first@slow#}
+     - {mode_ready_first@fast#}
      - schematic, wake_modes
    * - Reset after each release, wake = 5
      - 6 clocks
-     - CI
-     - CI
-     - CI
+     - {mode_reset_short@typ#}
+     - {mode_reset_short@slow#}
+     - {mode_reset_short@fast#}
      - schematic, wake_modes
    * - pd to ready low
      - < 50 ns
-     - CI
-     - CI
-     - CI
+     - {mode_pd_ready@typ#}
+     - {mode_pd_ready@slow#}
+     - {mode_pd_ready@fast#}
      - schematic, wake_modes
    * - pd to every switch open
      - < 500 ns
-     - CI
-     - CI
-     - CI
+     - {mode_pd_open@typ#}
+     - {mode_pd_open@slow#}
+     - {mode_pd_open@fast#}
      - schematic, wake_modes
    * - Ready after release, RTL in d_cosim, wake = 7
      - 10 clocks
-     - CI
+     - {seq_rtl_ready@typ#}
      - not run
      - not run
      - RTL, seq_cosim (typical only)
    * - pd restarts the sequence, RTL in d_cosim
      - all
-     - CI
+     - {seq_rtl_pd_clear@typ#}
      - not run
      - not run
      - RTL, seq_cosim (typical only)
    * - Ready after release, sequencer's cells on transistors, wake = 7
      - 10 clocks
-     - CI
+     - {seq_cells_ready@typ#}
      - not run
      - not run
      - schematic, seq_cells (typical only)
@@ -550,25 +547,26 @@ the kit's Liberty files.
      - Source and run
    * - Failures of the self-checking bench
      - 0
-     - 0
-     - RTL and synthesised netlist, seq_bench (single run)
+     - {seq_bench@typ#}
+     - RTL and synthesised netlist, seq_bench
    * - Outputs unknown after reset
      - 0
-     - 0
-     - RTL and synthesised netlist, seq_reset (single run)
+     - {seq_reset@typ#}
+     - RTL and synthesised netlist, seq_reset
    * - Routing, antenna and DRC violations, stock OpenROAD flow
      - 0
-     - 0
-     - routed block, seq_flow (single run)
+     - {seq_route@typ#}
+     - routed block, seq_flow
    * - Worst slack, slow and fast, 5 % derate
      - >= 0 ns
-     - 0.092 ns (hold, fast)
-     - routed block, seq_flow (single run)
+     - {seq_slack@typ#}
+     - routed block, seq_flow
 
 Unmet and open rows
 -------------------
 
-These rows stand in the pending list, and the CI run prints them as open.
+These rows stand in the pending list (signoff/pending), and the CI run prints
+them as open.
 
 .. list-table::
    :header-rows: 1
@@ -577,49 +575,41 @@ These rows stand in the pending list, and the CI run prints them as open.
    * - Row
      - Status and best figure
    * - SNDR on transistors
-     - Not measured in CI. The 2125-clock record takes longer than the CI
-       run allows, so ``make loop`` runs it outside CI, in a configuration
-       of its own with a longer limit.
-   * - int1 layout and its extracted rows
-     - The charge-transfer error and op-amp 1's phase margin are stated on
-       the extracted layout. They count as open until the drawn int1 is
-       judged in its own configuration (DRC, LVS and the extracted
-       netlist). On the schematic they are met (table above).
-   * - Layout fault, layout rules on int1
-     - The planted layout fault and the own check of LU.b and the wide-line
-       spacing rules wait for the drawn int1.
-   * - Crossed corners
-     - Each block's shortest bench has not yet been run at slow and hot, at
-       fast and hot at 1.08 V, or with the passives' corners crossed against
-       the transistors'.
-   * - Phase-margin benches
+     - Not measured. The 2125-clock record needs about two hours of one
+       core, more than CI allows, so ``make loop`` runs it outside CI. On
+       this design that run stopped with 'timestep too small' at clock 1011
+       (design note on whole-loop transient runs).
+   * - Op-amp 1 phase margin on the extraction
      - int1_loop and int2_loop copy the integrators' switches and
        capacitors around the op-amp instead of breaking the loop inside the
-       cell, so they follow the cells by hand and cannot run on the
+       cell, so the phase margin is judged on the copy, not on the
        extracted int1.
+   * - Coupling of Cs1's driven plate
+     - a to b, x, inn and ci is 4.92 fF on the extraction against a budget
+       of 0.25 fF. a to b is the five units' own plate fringe and a ratio
+       trim, both matched on Ci1. a to x, inn and ci is 0.10 fF.
    * - Lewis-Gray comparator
      - The comparator is still a StrongARM-type latch. A Lewis-Gray cut
        passes comp_decide at every corner, but the whole loop on it stopped
-       at clock 53 at typical.
+       at slow (design note "Lewis-Gray comparator, first cut").
+   * - Comparator decisions at reltol 1e-4
+     - A decision within a few mV can be set by the solver's error at
+       reltol 1e-4, at which comp_decide and the whole-loop decks run.
+   * - Op-amp 1 gain at a crossing
+     - 79.2 dB at ff 1.08 V 70 C against its own 80 dB row (doc/crossings.rst).
    * - Decision counts in loop_tt
-     - Printed by loop_tt, which does not run in CI, so they gate nothing
-       there.
+     - Printed by loop_tt, which runs outside CI.
    * - CI budget
-     - The last recorded CI run took about 160 core-minutes before the model
-       bench was added, more than the 150 core-minutes that a 2-core machine
-       allows within 120 minutes.
+     - CI exceeds the 150 core-minutes that a 2-core machine allows within
+       120 minutes (run times in the README).
    * - Density rules of the sequencer's block
      - 13 global density and fill coverage rules of the stock flow's minimal
        deck stay open on a block this sparse. They hold over the chip after
        its fill.
    * - In-band noise, stretch
-     - Missed at every corner. Best 30.3 uV at slow against 30 uV (36.1 and
-       43.1 uV at typical and fast). Op-amp 1's noise, sampled onto C3 and
-       onto Ci1, was about three quarters of the total with the earlier
-       op-amp 1 (design note "In-band noise over the stretch row").
-   * - Datasheet
-     - The cells that read CI wait for the clean-clone CI run and the
-       ``make loop`` record.
+     - Missed at every corner (table above). Op-amp 1's noise, sampled onto
+       C3 and onto Ci1, is the larger part (design note "In-band noise over
+       the stretch row").
 
 Plots
 -----
@@ -642,14 +632,7 @@ Plots
    plot. Made by benches/model_sweep.tcl, the script of ``make sweep``, on
    the three model bench runs listed under the results.
 
-.. figure:: plots/loop_tt_spectrum.png
-   :alt: Output spectrum of the whole loop on transistors at typical
-
-   Output spectrum of the whole loop on transistors at typical, 0.2 V sine
-   at 218.75 Hz, 2048 samples. Made by ``make loop``. Its SNDR is the CI
-   cell of the transistor SNDR row above.
-
-.. figure:: plots/sumwake_int1.png
+.. figure:: plots/int1_layout.png
    :alt: Layout of the first integrator
 
    Layout of the first integrator (int1), as drawn by its Magic Tcl script.
