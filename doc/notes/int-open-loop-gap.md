@@ -29,3 +29,6 @@ A first version driven by NOR(p2, pd) alone overlapped the two switches by
 one gate delay at the start of phase 2, which shorted part of C3's stored
 error; int1_step's charge-transfer error rose from 0.13 % to 0.31 % at
 typical. With p2a in the gate it reads 0.158 % (int1_step, typical).
+
+hold has since moved into the clock generator (design note "Clock generator
+from gate delays"), where p2 starts only once hold has fallen.
