@@ -35,4 +35,4 @@ Closed on the schematic. With op-amp 1 cascoded (design note "Op-amp gain
 limited by the NMOS drain conductance") the gain is 80 to 85 dB, and int1_step
 at reltol 1e-5 gives 0.0092, 0.0228 and 0.0043 % at typical, slow and fast.
 On the extracted int1, int1_step gives 0.0147, 0.0176 and 0.0122 % (design
-note on the charge transfer of the drawn int1).
+note "int1 charge-transfer error on the first extraction").
