@@ -55,12 +55,15 @@ xseq dvdd 0 clk pd wake_2 wake_1 wake_0 run rst rstb ready sumwake_seq_rtl
 cy y 0 50f
 cready ready 0 50f
 
+* The time step is held to 100 ns. With 500 ns steps through the reset
+* count after the stopped clock, the step at a rising clock edge failed down
+* to 6e-19 s at fast (design note on whole-loop transient runs).
 .control
 set num_threads=1
 save v(clk) v(pd) v(ready) v(rst) v(rstb) v(xanalog.p1) v(xanalog.p1b) v(xanalog.p1a) v(xanalog.p1ab)
 + v(xanalog.p2) v(xanalog.p2b) v(xanalog.p2a) v(xanalog.p2ab) v(xanalog.hold) v(xanalog.holdb)
 + v(xanalog.dp) v(xanalog.dpb) v(xanalog.dn) v(xanalog.dnb)
-tran 20n 750u 0 500n uic
+tran 20n 750u 0 100n uic
 set wr_singlescale
 wrdata modes.dat v(clk) v(pd) v(ready) v(rst) v(rstb) v(xanalog.p1) v(xanalog.p1b) v(xanalog.p1a) v(xanalog.p1ab)
 + v(xanalog.p2) v(xanalog.p2b) v(xanalog.p2a) v(xanalog.p2ab) v(xanalog.hold) v(xanalog.holdb)

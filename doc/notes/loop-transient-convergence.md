@@ -134,3 +134,9 @@ to its end and wakeup past the point of its stop (160 clocks), but at about
 6.8 s of CPU a clock (860 accepted time points a clock) against 3.2 to 3.5 s.
 The whole-loop decks now run at the default, so the cost of the runs in CI
 has doubled (listed in signoff/pending as ci_budget).
+
+In the second CI run at the default chgtol, wake_modes stopped at fast at a
+rising clock edge 4 clocks after the stopped clock had started again, the
+first step after 500 ns steps through a quiet phase. The same deck ran to its
+end with a 100 ns maximum step (6.2 s of CPU a clock) and with chgtol 5e-15,
+so wake_modes now holds its step to 100 ns.
