@@ -286,9 +286,9 @@ Rows of the specification
      - Source and run
    * - int1 charge-transfer error, extracted
      - < 0.2 %
-     - {int1_charge_transfer_error@typ#}
-     - {int1_charge_transfer_error@slow#}
-     - {int1_charge_transfer_error@fast#}
+     - 0.0147 %
+     - 0.0176 %
+     - 0.0122 %
      - extracted layout, int1_step
    * - int1 charge-transfer error, schematic
      - < 0.2 %
@@ -305,45 +305,45 @@ Rows of the specification
        cell (open rows below)
    * - Op-amp 1 phase margin, worse phase, schematic
      - > 60 deg
-     - {opamp1_phase_margin@typ#}
-     - {opamp1_phase_margin@slow#}
-     - {opamp1_phase_margin@fast#}
+     - 84.5 deg
+     - 86.2 deg
+     - 81.7 deg
      - schematic, int1_loop
    * - Op-amp 2 phase margin, worse phase
      - > 60 deg
-     - {opamp2_phase_margin@typ#}
-     - {opamp2_phase_margin@slow#}
-     - {opamp2_phase_margin@fast#}
+     - 89.4 deg
+     - 90.3 deg
+     - 88.3 deg
      - schematic, int2_loop
    * - int1 offset, mean -/+ 3 sigma, 30 samples
      - within +/-2 mV
-     - {int1_offset@typ#}
-     - {int1_offset@slow#}
-     - {int1_offset@fast#}
+     - -0.0871 to 0.292 mV
+     - -0.0814 to 0.222 mV
+     - -0.921 to -0.370 mV
      - schematic, int1_offset
    * - Bias start-up, release and supply ramp
      - < 10 us
-     - {bias_startup@typ#}
-     - {bias_startup@slow#}
-     - {bias_startup@fast#}
+     - 0.157 us
+     - 0.175 us
+     - 0.150 us
      - schematic, bias_start
    * - Ready after release, wake = 7
      - <= 16 clocks
-     - {wake_ready@typ#}
-     - {wake_ready@slow#}
-     - {wake_ready@fast#}
+     - 10 clocks
+     - 10 clocks
+     - 10 clocks
      - schematic, wakeup
    * - Ones-density, 256 cycles after ready, 0.2 V DC
      - 0.74 to 0.76
-     - {wake_density@typ#}
-     - {wake_density@slow#}
-     - {wake_density@fast#}
+     - 0.750
+     - 0.750
+     - 0.750
      - schematic, wakeup
    * - Ones-density against the model, same cycles
      - <= 0.02
-     - {model_agreement@typ#}
-     - {model_agreement@slow#}
-     - {model_agreement@fast#}
+     - 0.0039
+     - 0.0039
+     - 0.0039
      - schematic and model, wakeup
    * - SNDR on transistors, 0.2 V sine at 218.75 Hz
      - >= 62 dB
@@ -353,27 +353,27 @@ Rows of the specification
      - schematic, loop_tt by ``make loop`` (typical only)
    * - Active power, both supplies
      - < 40 uW
-     - {active_power@typ#}
-     - {active_power@slow#}
-     - {active_power@fast#}
+     - 15.0 uW
+     - 9.76 uW (not judged)
+     - 23.5 uW (not judged)
      - schematic, wakeup (the row is judged at typical)
    * - Power-down current, analog supply, 70 C
      - < 0.5 uA
-     - {powerdown_current@typ#}
-     - {powerdown_current@slow#}
-     - {powerdown_current@fast#}
+     - 0.0380 uA
+     - 0.0124 uA
+     - 0.138 uA
      - schematic, powerdown
    * - SNDR on the model, 0.2 V sine at 195.3 Hz
      - >= 62 dB (stretch 68 dB)
-     - {model_sndr@typ#}
-     - {model_sndr@slow#}
-     - {model_sndr@fast#}
+     - 66.4 dB
+     - 67.0 dB
+     - 66.0 dB
      - model, model bench
    * - In-band input noise, estimated from .noise
      - stretch < 30 uV
-     - {inband_noise_stretch@typ#}
-     - {inband_noise_stretch@slow#}
-     - {inband_noise_stretch@fast#}
+     - 37.9 uV
+     - 32.3 uV
+     - 44.8 uV
      - model, model bench
 
 The model figures come from the CI run's model bench, on the block decks of
@@ -399,133 +399,133 @@ above rest on.
      - Source and run
    * - Op-amp 1 open-loop gain
      - >= 80 dB
-     - {opamp1_gain@typ#}
-     - {opamp1_gain@slow#}
-     - {opamp1_gain@fast#}
+     - 83.1 dB
+     - 84.8 dB
+     - 80.2 dB
      - schematic, opamp_open
    * - Op-amp 1 stack, smallest Vds - Vdsat
      - >= 50 mV
-     - {opamp1_saturation@typ#}
-     - {opamp1_saturation@slow#}
-     - {opamp1_saturation@fast#}
+     - 74.9 mV
+     - 64.9 mV
+     - 96.0 mV
      - schematic, opamp_open
    * - Op-amp 1 start after release, as a follower
      - < 10 us
-     - {opamp1_start@typ#}
-     - {opamp1_start@slow#}
-     - {opamp1_start@fast#}
+     - 1.15 us
+     - 1.85 us
+     - 0.686 us
      - schematic, opamp_start
    * - ib1
      - 0.6 to 1.6 uA
-     - {bias_current@typ#}
-     - {bias_current@slow#}
-     - {bias_current@fast#}
+     - 1.000 uA
+     - 0.743 uA
+     - 1.40 uA
      - schematic, bias_start
    * - Non-overlap gap
      - >= 1 ns
-     - {clock_nonoverlap@typ#}
-     - {clock_nonoverlap@slow#}
-     - {clock_nonoverlap@fast#}
+     - 3.90 ns
+     - 6.30 ns
+     - 2.80 ns
      - schematic, clkgen_phases
    * - p1a ahead of p1, p2a ahead of p2
      - >= 1 ns
-     - {clock_advance_p1@typ#}
-     - {clock_advance_p1@slow#}
-     - {clock_advance_p1@fast#}
+     - 2.36 ns
+     - 3.82 ns
+     - 1.67 ns
      - schematic, clkgen_phases
    * - hold off to p2 on, p2 off to hold on
      - >= 1 ns
-     - {clock_hold_before_p2@typ#}
-     - {clock_hold_before_p2@slow#}
-     - {clock_hold_before_p2@fast#}
+     - 1.70 ns
+     - 2.60 ns
+     - 1.30 ns
      - schematic, clkgen_phases
    * - p1 off to hold off
      - >= 15 ns
-     - {clock_p1_before_hold@typ#}
-     - {clock_p1_before_hold@slow#}
-     - {clock_p1_before_hold@fast#}
+     - 24 ns
+     - 28.6 ns
+     - 22.5 ns
      - schematic, clkgen_phases
    * - Every phase off while run is low
      - all
-     - {clock_gating@typ#}
-     - {clock_gating@slow#}
-     - {clock_gating@fast#}
+     - yes
+     - yes
+     - yes
      - schematic, clkgen_phases
    * - Comparator decision at +/-1 mV
      - right
-     - {comparator_decision@typ#}
-     - {comparator_decision@slow#}
-     - {comparator_decision@fast#}
+     - yes
+     - yes
+     - yes
      - schematic, comp_decide
    * - Comparator delay at 1 mV
      - < 200 ns
-     - {comparator_delay@typ#}
-     - {comparator_delay@slow#}
-     - {comparator_delay@fast#}
+     - 2.20 ns
+     - 4.20 ns
+     - 1.43 ns
      - schematic, comp_decide
    * - DAC selects follow p2 and y
      - right
-     - {dac_select@typ#}
-     - {dac_select@slow#}
-     - {dac_select@fast#}
+     - yes
+     - yes
+     - yes
      - schematic, dac_select
    * - Undecided strobes, 256 cycles after ready
      - 0
-     - {wake_undecided@typ#}
-     - {wake_undecided@slow#}
-     - {wake_undecided@fast#}
+     - 0
+     - 0
+     - 0
      - schematic, wakeup
    * - Decisions against the sign of v2 (beyond 10 mV)
      - 0
-     - {wake_wrong@typ#}
-     - {wake_wrong@slow#}
-     - {wake_wrong@fast#}
+     - 0
+     - 0
+     - 0
      - schematic, wakeup
    * - Releases seen (power-up, pd mid-conversion, 8 us pulse, stopped clock)
      - 4
-     - {mode_releases@typ#}
-     - {mode_releases@slow#}
-     - {mode_releases@fast#}
+     - 4
+     - 4
+     - 4
      - schematic, wake_modes
    * - Ready after each release, wake = 5
      - 8 clocks
-     - {mode_ready_first@typ#}
-     - {mode_ready_first@slow#}
-     - {mode_ready_first@fast#}
+     - 8 clocks
+     - 8 clocks
+     - 8 clocks
      - schematic, wake_modes
    * - Reset after each release, wake = 5
      - 6 clocks
-     - {mode_reset_short@typ#}
-     - {mode_reset_short@slow#}
-     - {mode_reset_short@fast#}
+     - 6 clocks
+     - 6 clocks
+     - 6 clocks
      - schematic, wake_modes
    * - pd to ready low
      - < 50 ns
-     - {mode_pd_ready@typ#}
-     - {mode_pd_ready@slow#}
-     - {mode_pd_ready@fast#}
+     - 2.82 ns
+     - 3.21 ns
+     - 2.72 ns
      - schematic, wake_modes
    * - pd to every switch open
      - < 500 ns
-     - {mode_pd_open@typ#}
-     - {mode_pd_open@slow#}
-     - {mode_pd_open@fast#}
+     - 5.09 ns
+     - 7.08 ns
+     - 4.23 ns
      - schematic, wake_modes
    * - Ready after release, RTL in d_cosim, wake = 7
      - 10 clocks
-     - {seq_rtl_ready@typ#}
+     - 10 clocks
      - not run
      - not run
      - RTL, seq_cosim (typical only)
    * - pd restarts the sequence, RTL in d_cosim
      - all
-     - {seq_rtl_pd_clear@typ#}
+     - yes
      - not run
      - not run
      - RTL, seq_cosim (typical only)
    * - Ready after release, sequencer's cells on transistors, wake = 7
      - 10 clocks
-     - {seq_cells_ready@typ#}
+     - 10 clocks
      - not run
      - not run
      - schematic, seq_cells (typical only)
@@ -547,19 +547,19 @@ the kit's Liberty files.
      - Source and run
    * - Failures of the self-checking bench
      - 0
-     - {seq_bench@typ#}
+     - 0
      - RTL and synthesised netlist, seq_bench
    * - Outputs unknown after reset
      - 0
-     - {seq_reset@typ#}
+     - 0
      - RTL and synthesised netlist, seq_reset
    * - Routing, antenna and DRC violations, stock OpenROAD flow
      - 0
-     - {seq_route@typ#}
+     - 0
      - routed block, seq_flow
    * - Worst slack, slow and fast, 5 % derate
      - >= 0 ns
-     - {seq_slack@typ#}
+     - 0.0918 ns
      - routed block, seq_flow
 
 Unmet and open rows

@@ -128,8 +128,10 @@ run that covers it.
        the 2048-sample loop_tt record cannot run in CI.
      - serious
      - The clock generator is built from gate delays, with two or three
-       switching events at each clock edge. wakeup takes 2.5 to 3.5 s of
-       CPU a clock. reltol 1e-3 was not kept, because every corner stopped
+       switching events at each clock edge. wakeup took 2.5 to 3.5 s of CPU
+       a clock on it, but stopped at typical on the extracted int1 at
+       chgtol 1e-13, and at the default chgtol that the decks now keep it
+       takes about 6.8 s a clock. reltol 1e-3 was not kept, because every corner stopped
        at it. The 2125-clock loop_tt record still needs about 115 minutes
        of one core, so it runs outside CI by make loop, where it stopped at
        clock 1011, and loop_sndr_transistors stays listed.
@@ -201,7 +203,8 @@ run that covers it.
      - CI takes more than 150 core-minutes, so it would not end within
        120 minutes on a 2-core machine.
      - serious
-     - loop_tt leaves the CI configuration (make loop runs it). Every bench
+     - Open, listed in signoff/pending (ci_budget): about 180 core-minutes.
+       loop_tt leaves the CI configuration (make loop runs it). Every bench
        has a limit of at least 1.5 times its measured CPU.
      - The CI run's times in the README.
    * - R14

@@ -27,7 +27,7 @@ Every figure below names the bench that made it and says whether it comes
 from the schematic (transistor level, with junction areas and estimated wire
 loads), from the extracted layout (int1, which is drawn) or from the model.
 Unless a row says otherwise, the figures are from the clean-clone CI run of
-commit {COMMIT} (`make test`, which runs `signoff run` on
+commit e56d897 (`make test`, which runs `signoff run` on
 signoff/sumwake.toml and signoff/sumwake_int1.toml). In signoff/sumwake.toml
 int1 is simulated from its extraction and every other block from its
 schematic. Corners are typ_1p20V_27C, slow_1p08V_0C (wcs passives) and
@@ -36,55 +36,55 @@ fast_1p32V_70C (bcs passives). One bench at one corner is rerun with
 
 | Row | Limit | typical | slow | fast | Source and bench |
 |---|---|---|---|---|---|
-| int1 charge-transfer error | < 0.2 % | {int1_charge_transfer_error@typ} % | {int1_charge_transfer_error@slow} % | {int1_charge_transfer_error@fast} % | extracted int1, int1_step at reltol 1e-5 |
-| op-amp 1 phase margin, worse phase | > 60 deg | {opamp1_phase_margin@typ} | {opamp1_phase_margin@slow} | {opamp1_phase_margin@fast} | schematic, int1_loop on its copy of the integrator (the row is stated on the extraction; listed) |
-| op-amp 2 phase margin, worse phase | > 60 deg | {opamp2_phase_margin@typ} | {opamp2_phase_margin@slow} | {opamp2_phase_margin@fast} | schematic, int2_loop |
-| int1 offset, mean -/+ 3 sigma, 30 samples | within 2 mV | {int1_offset@typ} mV | {int1_offset@slow} mV | {int1_offset@fast} mV | extracted int1, int1_offset |
-| bias start-up, release and supply ramp | < 10 us | {bias_startup@typ} us | {bias_startup@slow} us | {bias_startup@fast} us | schematic, bias_start |
-| READY after release, wake = 7 | <= 16 clocks | {wake_ready@typ} | {wake_ready@slow} | {wake_ready@fast} | wakeup |
-| ones-density, 256 cycles after READY, 0.2 V DC | 0.74 to 0.76 | {wake_density@typ} | {wake_density@slow} | {wake_density@fast} | wakeup |
-| density against the model, same cycles | <= 0.02 | {model_agreement@typ} | {model_agreement@slow} | {model_agreement@fast} | wakeup, transistors and model |
-| active power, both supplies | < 40 uW | {active_power@typ} uW | ({wake_power@slow}) | ({wake_power@fast}) | wakeup (the row is judged at typical) |
-| power-down current, analog supply, 70 C | < 0.5 uA | {powerdown_current@typ} uA | {powerdown_current@slow} uA | {powerdown_current@fast} uA | schematic, powerdown |
-| SNDR on the model, 0.2 V sine | >= 62 dB | {model_sndr@typ} dB | {model_sndr@slow} dB | {model_sndr@fast} dB | model bench, parameters from the block decks of the same corner |
-| stretch: SNDR on the model | >= 68 dB | {model_sndr_stretch@typ} dB | {model_sndr_stretch@slow} dB | {model_sndr_stretch@fast} dB | model bench (printed, gates nothing) |
-| stretch: in-band input noise, estimate from .noise | < 30 uV | {inband_noise_stretch@typ} uV | {inband_noise_stretch@slow} uV | {inband_noise_stretch@fast} uV | model bench (printed, gates nothing) |
+| int1 charge-transfer error | < 0.2 % | 0.0147 % | 0.0176 % | 0.0122 % | extracted int1, int1_step at reltol 1e-5 |
+| op-amp 1 phase margin, worse phase | > 60 deg | 84.5 | 86.2 | 81.7 | schematic, int1_loop on its copy of the integrator (the row is stated on the extraction; listed) |
+| op-amp 2 phase margin, worse phase | > 60 deg | 89.4 | 90.3 | 88.3 | schematic, int2_loop |
+| int1 offset, mean -/+ 3 sigma, 30 samples | within 2 mV | -0.0871 to 0.292 mV | -0.0814 to 0.222 mV | -0.921 to -0.370 mV | extracted int1, int1_offset |
+| bias start-up, release and supply ramp | < 10 us | 0.157 us | 0.175 us | 0.150 us | schematic, bias_start |
+| READY after release, wake = 7 | <= 16 clocks | 10 | 10 | 10 | wakeup |
+| ones-density, 256 cycles after READY, 0.2 V DC | 0.74 to 0.76 | 0.750 | 0.750 | 0.750 | wakeup |
+| density against the model, same cycles | <= 0.02 | 0.0039 | 0.0039 | 0.0039 | wakeup, transistors and model |
+| active power, both supplies | < 40 uW | 15.0 uW | (9.76 uW) | (23.5 uW) | wakeup (the row is judged at typical) |
+| power-down current, analog supply, 70 C | < 0.5 uA | 0.0380 uA | 0.0124 uA | 0.138 uA | schematic, powerdown |
+| SNDR on the model, 0.2 V sine | >= 62 dB | 66.4 dB | 67.0 dB | 66.0 dB | model bench, parameters from the block decks of the same corner |
+| stretch: SNDR on the model | >= 68 dB | 66.4 dB | 67.0 dB | 66.0 dB | model bench (printed, gates nothing) |
+| stretch: in-band input noise, estimate from .noise | < 30 uV | 37.9 uV | 32.3 uV | 44.8 uV | model bench (printed, gates nothing) |
 | SNDR on transistors, 0.2 V sine | >= 62 dB | not measured | | | loop_tt runs outside CI (`make loop`); on this design it stopped at clock 1011 of 2125, listed in signoff/pending |
-| sequencer bench failures | 0 | {seq_bench@typ} | | | seq_bench, Icarus, RTL and synthesised cells |
-| sequencer outputs unknown after reset | 0 | {seq_reset@typ} | | | seq_reset, Icarus |
-| sequencer routing, antenna and DRC violations | 0 | {seq_route@typ} | | | seq_flow, stock OpenROAD flow |
-| sequencer worst slack, slow and fast, 5 % derate | >= 0 ns | {seq_slack@typ} ns | | | seq_flow, kit Liberty 1.08 V 125 C and 1.32 V -40 C |
+| sequencer bench failures | 0 | 0 | | | seq_bench, Icarus, RTL and synthesised cells |
+| sequencer outputs unknown after reset | 0 | 0 | | | seq_reset, Icarus |
+| sequencer routing, antenna and DRC violations | 0 | 0 | | | seq_flow, stock OpenROAD flow |
+| sequencer worst slack, slow and fast, 5 % derate | >= 0 ns | 0.0918 ns | | | seq_flow, kit Liberty 1.08 V 125 C and 1.32 V -40 C |
 
 The drawn int1, in its own configuration (signoff/sumwake_int1.toml, kind
 analog), from the same CI run:
 
 | Check | Result |
 |---|---|
-| DRC, kit's KLayout deck | {INT1_DRC} |
-| LVS | {INT1_LVS} |
-| int1 charge-transfer error on the extraction | {i1:int1_charge_transfer_error@typ} %, {i1:int1_charge_transfer_error@slow} %, {i1:int1_charge_transfer_error@fast} % (typical, slow, fast) |
-| coupling from Cs1's driven plate a to b, x, inn and ci | {i1:int1_driven_plate_coupling@typ} fF against 0.25 fF (listed: a to b is the units' own plate fringe and a ratio trim, both matched on Ci1) |
-| coupling from b, x and inn to out | {i1:int1_output_coupling@typ} fF against 1 fF |
-| LU.b and wide-line spacing, own check | {i1:int1_lu_b@typ} and {i1:int1_wide_space@typ} violations |
-| planted faults | {INT1_FAULTS} |
+| DRC, kit's KLayout deck | 0 errors (antenna rules not run by the configuration) |
+| LVS | match |
+| int1 charge-transfer error on the extraction | 0.0147 %, 0.0176 %, 0.0122 % (typical, slow, fast) |
+| coupling from Cs1's driven plate a to b, x, inn and ci | 4.92 fF against 0.25 fF (listed: a to b is the units' own plate fringe and a ratio trim, both matched on Ci1) |
+| coupling from b, x and inn to out | 0.322 fF against 1 fF |
+| LU.b and wide-line spacing, own check | 0 and 0 violations |
+| planted faults | 2 of 2 caught by LVS (a Ci1 row left unwired in the layout script; op-amp inputs swapped in the schematic) |
 
 Block figures held by the project's own rows, same run (schematic):
 
 | Figure | Limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| op-amp 1 open-loop gain | >= 80 dB | {opamp1_gain@typ} dB | {opamp1_gain@slow} dB | {opamp1_gain@fast} dB | opamp_open |
-| op-amp 1 stack, smallest Vds - Vdsat | >= 50 mV | {opamp1_saturation@typ} mV | {opamp1_saturation@slow} mV | {opamp1_saturation@fast} mV | opamp_open |
-| op-amp 1 start after pd release | < 10 us | {opamp1_start@typ} us | {opamp1_start@slow} us | {opamp1_start@fast} us | opamp_start |
-| ib1 | 0.6 to 1.6 uA | {bias_current@typ} uA | {bias_current@slow} uA | {bias_current@fast} uA | bias_start |
-| non-overlap gap | >= 1 ns | {clock_nonoverlap@typ} ns | {clock_nonoverlap@slow} ns | {clock_nonoverlap@fast} ns | clkgen_phases |
-| p1a ahead of p1 | >= 1 ns | {clock_advance_p1@typ} ns | {clock_advance_p1@slow} ns | {clock_advance_p1@fast} ns | clkgen_phases |
-| hold off to p2 on | >= 1 ns | {clock_hold_before_p2@typ} ns | {clock_hold_before_p2@slow} ns | {clock_hold_before_p2@fast} ns | clkgen_phases |
-| p1 off to hold off | >= 15 ns | {clock_p1_before_hold@typ} ns | {clock_p1_before_hold@slow} ns | {clock_p1_before_hold@fast} ns | clkgen_phases |
-| comparator delay at 1 mV | < 200 ns | {comparator_delay@typ} ns | {comparator_delay@slow} ns | {comparator_delay@fast} ns | comp_decide |
-| strobes left undecided, 256 cycles | 0 | {wake_undecided@typ} | {wake_undecided@slow} | {wake_undecided@fast} | wakeup |
-| decisions against the sign of v2 | 0 | {wake_wrong@typ} | {wake_wrong@slow} | {wake_wrong@fast} | wakeup |
-| ready after each of four releases, wake = 5 | 8 clocks | {mode_ready_first@typ} | {mode_ready_first@slow} | {mode_ready_first@fast} | wake_modes |
-| pd to every switch open | < 500 ns | {mode_pd_open@typ} ns | {mode_pd_open@slow} ns | {mode_pd_open@fast} ns | wake_modes |
+| op-amp 1 open-loop gain | >= 80 dB | 83.1 dB | 84.8 dB | 80.2 dB | opamp_open |
+| op-amp 1 stack, smallest Vds - Vdsat | >= 50 mV | 74.9 mV | 64.9 mV | 96.0 mV | opamp_open |
+| op-amp 1 start after pd release | < 10 us | 1.15 us | 1.85 us | 0.686 us | opamp_start |
+| ib1 | 0.6 to 1.6 uA | 1.000 uA | 0.743 uA | 1.40 uA | bias_start |
+| non-overlap gap | >= 1 ns | 3.90 ns | 6.30 ns | 2.80 ns | clkgen_phases |
+| p1a ahead of p1 | >= 1 ns | 2.36 ns | 3.82 ns | 1.67 ns | clkgen_phases |
+| hold off to p2 on | >= 1 ns | 1.70 ns | 2.60 ns | 1.30 ns | clkgen_phases |
+| p1 off to hold off | >= 15 ns | 24 ns | 28.6 ns | 22.5 ns | clkgen_phases |
+| comparator delay at 1 mV | < 200 ns | 2.20 ns | 4.20 ns | 1.43 ns | comp_decide |
+| strobes left undecided, 256 cycles | 0 | 0 | 0 | 0 | wakeup |
+| decisions against the sign of v2 | 0 | 0 | 0 | 0 | wakeup |
+| ready after each of four releases, wake = 5 | 8 clocks | 8 | 8 | 8 | wake_modes |
+| pd to every switch open | < 500 ns | 5.09 ns | 7.08 ns | 4.23 ns | wake_modes |
 
 The crossings of the specification's ranges (slow and hot, fast and hot at
 1.08 V, fast and cold at 1.32 V, passives crossed against transistors) are run
@@ -100,7 +100,29 @@ the clock from a kit buffer and start from zero node voltages in power-down
 
 ### Run times
 
-{RUNTIMES}
+Wall time of each run folder in the CI run, with one ngspice run on each core,
+so about its CPU time:
+
+| Bench | typical | slow | fast | minutes |
+|---|---|---|---|---|
+| wakeup (transistor deck, then the model) | 32.8 min | 34.2 min | 30.5 min | 70 |
+| wake_modes (48 clocks) | 4.7 min | 4.6 min | 4.4 min | 20 |
+| int1_offset, 30 samples | 10.3 min | 9.2 min | 9.7 min | 1 a sample |
+| model | 170 s | 167 s | 160 s | 6 |
+| int1_step (extracted int1, reltol 1e-5) | 115 s | 100 s | 107 s | 4 |
+| seq_cells | 168 s | | | 5 |
+| seq_flow | 83 s | | | 3 |
+| clkgen_phases, comp_decide, powerdown | 25 to 34 s | 28 to 31 s | 25 to 34 s | 1 to 2 |
+| every other bench | 7 s or less | | | 1 |
+
+The CI configuration's benches take about 164 core-minutes (wakeup 98 of
+them), its planted faults about 14 more (int1_step and the model at three
+corners), and the drawn int1's configuration about 2. The whole run took 51
+minutes on 8 cores, over the 30 minutes aimed at, and at about 180
+core-minutes it would not end within 120 minutes on a 2-core machine
+(listed in signoff/pending as ci_budget). wakeup costs about 6.8 s of CPU a clock, because the whole-loop decks now run at
+ngspice's default charge tolerance, which they need to run through (design
+note "Whole-loop transient runs stop with 'timestep too small'").
 
 The open rows and the parts not built yet are listed in `signoff/pending`,
 which the CI run prints. The datasheet (doc/datasheet.rst) gives the pins,
