@@ -575,9 +575,9 @@ them as open.
    * - Row
      - Status and best figure
    * - SNDR on transistors
-     - Not measured. The 2125-clock record needs about two hours of one
+     - Not measured. The 2125-clock record needs about four hours of one
        core, more than CI allows, so ``make loop`` runs it outside CI. On
-       this design that run stopped with 'timestep too small' at clock 1011
+       this design at chgtol 1e-13 that run stopped with 'timestep too small' at clock 1011
        (design note on whole-loop transient runs).
    * - Op-amp 1 phase margin on the extraction
      - int1_loop and int2_loop copy the integrators' switches and

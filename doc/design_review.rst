@@ -132,9 +132,9 @@ run that covers it.
        a clock on it, but stopped at typical on the extracted int1 at
        chgtol 1e-13, and at the default chgtol that the decks now keep it
        takes about 6.8 s a clock. reltol 1e-3 was not kept, because every corner stopped
-       at it. The 2125-clock loop_tt record still needs about 115 minutes
-       of one core, so it runs outside CI by make loop, where it stopped at
-       clock 1011, and loop_sndr_transistors stays listed.
+       at it. The 2125-clock loop_tt record needs about four hours of one
+       core, so it runs outside CI by make loop, where it stopped at clock
+       1011 at chgtol 1e-13, and loop_sndr_transistors stays listed.
      - clkgen_phases at every corner and crossing; wakeup at every corner;
        make loop.
    * - R8a

@@ -49,7 +49,7 @@ fast_1p32V_70C (bcs passives). One bench at one corner is rerun with
 | SNDR on the model, 0.2 V sine | >= 62 dB | 66.4 dB | 67.0 dB | 66.0 dB | model bench, parameters from the block decks of the same corner |
 | stretch: SNDR on the model | >= 68 dB | 66.4 dB | 67.0 dB | 66.0 dB | model bench (printed, gates nothing) |
 | stretch: in-band input noise, estimate from .noise | < 30 uV | 37.9 uV | 32.3 uV | 44.8 uV | model bench (printed, gates nothing) |
-| SNDR on transistors, 0.2 V sine | >= 62 dB | not measured | | | loop_tt runs outside CI (`make loop`); on this design it stopped at clock 1011 of 2125, listed in signoff/pending |
+| SNDR on transistors, 0.2 V sine | >= 62 dB | not measured | | | loop_tt runs outside CI (`make loop`, about four hours); on this design at chgtol 1e-13 it stopped at clock 1011 of 2125, listed in signoff/pending |
 | sequencer bench failures | 0 | 0 | | | seq_bench, Icarus, RTL and synthesised cells |
 | sequencer outputs unknown after reset | 0 | 0 | | | seq_reset, Icarus |
 | sequencer routing, antenna and DRC violations | 0 | 0 | | | seq_flow, stock OpenROAD flow |
@@ -151,7 +151,7 @@ on the pending list.
 
 Set-up and the main job (the typical whole-loop record on transistors, which
 prints the SNDR and writes `doc/plots/loop_tt_spectrum.png`; it takes about
-two hours of one core):
+four hours of one core):
 
     make loop
 
