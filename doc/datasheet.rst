@@ -577,8 +577,8 @@ them as open.
    * - SNDR on transistors
      - Not measured. The 2125-clock record needs about four hours of one
        core, more than CI allows, so ``make loop`` runs it outside CI. On
-       this design at chgtol 1e-13 that run stopped with 'timestep too small' at clock 1011
-       (design note on whole-loop transient runs).
+       this design at chgtol 1e-13 that run stopped with 'timestep too
+       small' at clock 1011 (design note on whole-loop transient runs).
    * - Op-amp 1 phase margin on the extraction
      - int1_loop and int2_loop copy the integrators' switches and
        capacitors around the op-amp instead of breaking the loop inside the
