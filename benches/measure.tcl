@@ -6,7 +6,7 @@ namespace eval ::sumwake::measure {
         average peak_excursion fft hann sndr power_spectrum spectrum_dbfs load_vectors \
         run_setting report bits_after wakeup_figures loop_sndr run_folder \
         decision_counts phase_end_peak mode_figures first_after deadband \
-        stack_margin
+        stack_margin wakeup_columns
 }
 
 # TABLE INPUT
@@ -363,6 +363,11 @@ proc ::sumwake::measure::bits_after {vectors after count vdd} {
     }
     set falls [lrange $falls 0 [expr {$count - 1}]]
     return [list [bits [sample_at $times [dict get $vectors y] $falls] [expr {$vdd / 2}]] $falls]
+}
+
+# Columns after time in the wakeup bench's wakeup.dat, in its wrdata order.
+proc ::sumwake::measure::wakeup_columns {} {
+    return {clk pd ready y v1 v2 iavdd idvdd strobe vcm}
 }
 
 # Wake-up figures from vectors clk pd ready y v1 v2 iavdd idvdd: clock edges

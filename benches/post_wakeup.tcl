@@ -5,7 +5,7 @@ set vdd [run_setting SIGNOFF_VDD]
 set dvdd [run_setting SIGNOFF_DVDD]
 set period 15.625e-6
 set cycles 256
-set vectors [load_vectors [file join [run_folder] wakeup.dat] {clk pd ready y v1 v2 iavdd idvdd strobe vcm}]
+set vectors [load_vectors [file join [run_folder] wakeup.dat] [wakeup_columns]]
 set figures [wakeup_figures $vectors $vdd $dvdd $period $cycles]
 dict for {name value} $figures {
     report $name $value

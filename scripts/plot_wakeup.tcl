@@ -10,7 +10,7 @@ set period 15.625e-6
 
 # WINDOW
 # One clock ahead of the release to six clocks after ready.
-set vectors [::sumwake::measure::load_vectors $dataPath [wakeup_columns]]
+set vectors [::sumwake::measure::load_vectors $dataPath [::sumwake::measure::wakeup_columns]]
 set window [wakeup_window $vectors $period 1 6]
 set rows [wakeup_rows $vectors $window]
 set readyUs [expr {1e6 * ([dict get $window ready] - [dict get $window release])}]

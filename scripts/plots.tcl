@@ -4,15 +4,10 @@ package provide sumwake::plots 1.0
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches measure.tcl]
 
 namespace eval ::sumwake::plots {
-    namespace export wakeup_columns wakeup_window wakeup_rows header_vdd run_gnuplot
+    namespace export wakeup_window wakeup_rows header_vdd run_gnuplot
 }
 
 # WAKE-UP RECORD
-
-# Columns after time in the wakeup bench's wakeup.dat, in its wrdata order.
-proc ::sumwake::plots::wakeup_columns {} {
-    return {clk pd ready y v1 v2 iavdd idvdd strobe vcm}
-}
 
 # Stretch of a wake-up record from before clock periods ahead of the pd
 # release to after periods past the first ready rise, clipped to the record.

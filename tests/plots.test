@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts plots.tcl]
 namespace import ::sumwake::plots::*
-namespace import ::sumwake::measure::spectrum_dbfs
+namespace import ::sumwake::measure::spectrum_dbfs ::sumwake::measure::wakeup_columns
 
 set cases [file join $root tests cases]
 set work [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] sumwake_plots_[pid]]
