@@ -60,16 +60,22 @@ proc ::sumwake::model::project_lines {lines root {depth 0}} {
     return $result
 }
 
-# Figures printed as "name = number" in an ngspice log. A name printed more
-# than once keeps its last value. A name that is missing, or printed with
-# something other than a number, is an error.
-proc ::sumwake::model::read_figures {path names} {
+# Whole text of a file that must be there; what names it in the error.
+proc ::sumwake::model::read_text {path what} {
     if {![file readable $path]} {
-        error "model: no log $path"
+        error "model: no $what $path"
     }
     set handle [open $path r]
     set text [read $handle]
     close $handle
+    return $text
+}
+
+# Figures printed as "name = number" in an ngspice log. A name printed more
+# than once keeps its last value. A name that is missing, or printed with
+# something other than a number, is an error.
+proc ::sumwake::model::read_figures {path names} {
+    set text [read_text $path log]
     set figures [dict create]
     foreach name $names {
         set found [regexp -all -inline -line "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $text]
@@ -305,12 +311,7 @@ proc ::sumwake::model::read_plusargs {path} {
 
 # Bits written by the model's testbench, one 0 or 1 a line, count of them.
 proc ::sumwake::model::read_bits {path count} {
-    if {![file readable $path]} {
-        error "model: no bit file $path"
-    }
-    set handle [open $path r]
-    set bits [split [string trim [read $handle]] \n]
-    close $handle
+    set bits [split [string trim [read_text $path "bit file"]] \n]
     foreach bit $bits {
         if {$bit ni {0 1}} {
             error "model: $path holds '$bit', not a bit"
@@ -361,9 +362,7 @@ proc ::sumwake::model::run_ngspice {folder name text} {
     if {$status} {
         error "model: ngspice $name failed: $message (see $log)"
     }
-    set handle [open $log r]
-    set output [read $handle]
-    close $handle
+    set output [read_text $log log]
     foreach pattern {{^Error} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: }
             {Unable to open} {mismatched XSPICE}} {
         if {[regexp -line -nocase $pattern $output]} {
