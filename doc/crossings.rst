@@ -41,10 +41,11 @@ CI, at the crossings that the specification's ranges allow:
 
 `make crossings` runs them from signoff/record/crossings.toml, which adds
 these corners to the CI configuration. The figures below come from one such
-run on the schematic, on a clean clone of the design with the cascoded op-amp
-1 and the clock generator from gate delays. clkgen_phases was run again
-after its deck was changed (see below), with `signoff sim
-signoff/record/crossings.toml clkgen_phases` at all eight corners.
+run on the schematic, on a clean clone at commit ba6cbbd (the cascoded op-amp
+1 and the clock generator from gate delays, int1 not yet drawn).
+clkgen_phases was run again after its deck was changed (see below), at
+commit ba44f12, with `signoff sim signoff/record/crossings.toml
+clkgen_phases` at all eight corners.
 
 Results
 -------

@@ -250,8 +250,8 @@ rises.
    :alt: clk, pd, ready, y, v1 and v2 around power-down release
 
    Wake-up from power-down at 0.2 V DC input, wake = 7, from the wakeup.dat
-   of a wakeup bench run at typ_1p20V_27C in the CI configuration, on the
-   schematic. Dashed lines mark the release and ready. Made with
+   of a wakeup bench run at typ_1p20V_27C at commit 995f0f8, with int1 on
+   its schematic and the whole-loop decks at chgtol 1e-13. Dashed lines mark the release and ready. Made with
    ``make wakeup-plot WAKEUP_DAT=RUN/spec/wakeup/typ_1p20V_27C/wakeup.dat``
    and the title as its WAKEUP_TITLE.
 
@@ -621,8 +621,9 @@ Plots
    samples with a Hann window. The script runs the model again on the
    parameters of a model bench run and checks that it gives the bench's
    SNDR. Made with ``make model-spectrum`` (the model bench at typical,
-   then the plot), here from the typical run listed under the results
-   (``make model-spectrum MODEL_RUN=RUN/spec/model/typ_1p20V_27C``).
+   then the plot), here from a model bench run at commit ba6cbbd, with
+   int1 on its schematic (69.96 dB; the CI run on the extracted int1 gives
+   the figure in the table above).
 
 .. figure:: plots/model_sweep.png
    :alt: Model SNDR against input level at each corner
@@ -630,9 +631,11 @@ Plots
    SNDR of the model against input level, -80 to 0 dBFS, at each corner's
    parameters. The figures are tabulated in model_sweep.txt beside the
    plot. Made by benches/model_sweep.tcl, the script of ``make sweep``, on
-   the three model bench runs listed under the results.
+   model bench runs at each corner at commit ba6cbbd, with int1 on its
+   schematic.
 
 .. figure:: plots/int1_layout.png
    :alt: Layout of the first integrator
 
-   Layout of the first integrator (int1), as drawn by its Magic Tcl script.
+   Layout of the first integrator (int1), as drawn by its Magic Tcl script
+   (``make layout-plot``).
