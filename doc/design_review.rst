@@ -84,8 +84,8 @@ run that covers it.
      - The noise budget was corrected to 24 uV rms in total against the
        30 uV stretch row.
      - The model bench (noise_uv, an estimate from .noise, at each corner).
-       It gives 36.1, 30.3 and 43.1 uV at typical, slow and fast, over the
-       budget and the stretch row (design note "In-band noise over the
+       The CI run at e56d897 gives 37.9, 32.3 and 44.8 uV at typical,
+       slow and fast, over the budget and the stretch row (design note "In-band noise over the
        stretch row").
    * - S1
      - The only configuration is of kind models, which judges schematics.
@@ -162,8 +162,10 @@ run that covers it.
        schematic, before extraction adds capacitance on inn and across Cs1.
      - serious
      - Op-amp 1's first stage is cascoded, with nothing added on inn, for
-       80.2 to 84.8 dB. int1_step at reltol 1e-5 gives 0.0092, 0.0228 and
-       0.0043 % on the schematic.
+       80.2 to 84.8 dB (CI run at e56d897). int1_step at reltol 1e-5 gives
+       0.0092, 0.0228 and 0.0043 % on the schematic (single runs at
+       3284c88) and 0.0147, 0.0176 and 0.0122 % on the extracted int1 (CI
+       run).
      - int1_step at every corner; project row opamp1_gain (at least 80 dB,
        missed by 0.8 dB at the ff 1.08 V 70 C crossing).
    * - R9a
@@ -173,8 +175,8 @@ run that covers it.
      - The mirror works in weak inversion (W 8u, L 1u), which lifts its
        drains. The cascode gate is a diode on the tail fed 0.25 uA from the
        bias, so it follows the input common mode. Every stacked device
-       keeps at least 64.9 mV above Vdsat at the CI corners and 66.3 mV at
-       the crossings.
+       keeps at least 64.9 mV above Vdsat at the CI corners (CI run at
+       e56d897) and 66.3 mV at the crossings (doc/crossings.rst).
      - opamp_open (project row opamp1_saturation, at least 50 mV) and the
        planted fault opamp_cascode_bias_grounded.
    * - R10
