@@ -132,25 +132,25 @@ Results
      - yes
      - yes
      - yes
-   * - non-overlap gap, ns (>= 1)
+   * - non-overlap gap, 100 fF on each phase net, ns (>= 1)
      - 6.5
      - 4.0
      - 2.7
      - 6.3
      - 2.8
-   * - p1a and p2a ahead, ns (>= 1)
+   * - p1a and p2a ahead, 100 fF on each phase net, ns (>= 1)
      - 3.86
      - 2.31
      - 1.54
      - 3.77
      - 1.68
-   * - hold and p2 apart, ns (>= 1)
+   * - hold and p2 apart, 100 fF on each phase net, ns (>= 1)
      - 2.7
      - 1.8
      - 1.2
      - 2.6
      - 1.3
-   * - p1 off to hold off, ns (>= 15)
+   * - p1 off to hold off, 100 fF on each phase net, ns (>= 15)
      - 34.3
      - 27.6
      - 18.5

@@ -123,9 +123,9 @@ input whenever phase 2 is off, gaps included, so the op-amp loop is never
 open. Each edge waits for the state it needs. hold falls only after a
 settling delay from p1 and before p2 rises, and it rises only once p2a and
 p2 are low, so Ci's two switches never overlap and C3 is never shorted. The
-strobe rises 2.2 to 5.7 ns after hold has closed Ci2 onto op-amp 2's input and
-0.47 to 0.94 ns ahead of p1 (clkgen_phases, block figures below), so the comparator
-decides on v2 as held at the end of phase 2, before phase 1 disturbs it.
+strobe rises after hold has closed Ci2 onto op-amp 2's input and shortly
+before p1, so the comparator decides on v2 as held at the end of phase 2,
+before phase 1 disturbs it.
 
 .. list-table::
    :header-rows: 1
@@ -429,37 +429,37 @@ above rest on.
      - 3.90 ns
      - 6.30 ns
      - 2.80 ns
-     - schematic, clkgen_phases
+     - schematic, clkgen_phases, with 100 fF on each phase net
    * - p1a ahead of p1, p2a ahead of p2
      - >= 1 ns
      - 2.35 ns
      - 3.80 ns
      - 1.66 ns
-     - schematic, clkgen_phases
+     - schematic, clkgen_phases, with 100 fF on each phase net
    * - hold off to p2 on, p2 off to hold on
      - >= 1 ns
      - 1.60 ns
      - 2.50 ns
      - 1.30 ns
-     - schematic, clkgen_phases
+     - schematic, clkgen_phases, with 100 fF on each phase net
    * - p1 off to hold off
      - >= 15 ns
      - 23.8 ns
      - 28.0 ns
      - 24.2 ns
-     - schematic, clkgen_phases
+     - schematic, clkgen_phases, with 100 fF on each phase net
    * - Strobe after hold
      - >= 0 ns
      - 3.32 ns
      - 5.65 ns
      - 2.25 ns
-     - schematic, clkgen_phases
+     - schematic, clkgen_phases, with 100 fF on each phase net
    * - Strobe ahead of p1
      - >= 0 ns
      - 0.64 ns
      - 0.94 ns
      - 0.47 ns
-     - schematic, clkgen_phases
+     - schematic, clkgen_phases, with 100 fF on each phase net
    * - Every phase off while run is low
      - all
      - yes
@@ -586,6 +586,9 @@ above rest on.
      - not run
      - not run
      - schematic, seq_cells (typical only)
+
+In the macro's own load the spacings are shorter: the p1a and p2a advance
+fails its 1 ns row at typical and fast, and the hold-to-p2 spacing at fast.
 
 Sequencer logic
 ~~~~~~~~~~~~~~~

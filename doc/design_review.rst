@@ -147,8 +147,9 @@ run that covers it.
        fallen, and hold rises only once p2 and p2a are low. hold falls 18 to
        34 ns after p1, so op-amp 1 settles the kick of int2's sampling
        switch first.
-     - clkgen_phases: hold and p2 at least 1.2 ns apart, p1 off to hold off
-       at least 18.5 ns, at every corner and crossing.
+     - clkgen_phases, with 100 fF on each phase net: hold and p2 at least
+       1.2 ns apart, p1 off to hold off at least 18.5 ns, at every corner
+       and crossing.
    * - R8b
      - The ones-density over 256 cycles cannot show a few wrong decisions,
        because the loop corrects them.
@@ -466,9 +467,9 @@ run that covers it.
        the DAC selects without failing a row.
      - minor
      - The strobe's rise is held against hold and against p1 by two project
-       rows: it rises after hold (2.24 to 5.64 ns) and crosses mid-supply
-       ahead of p1 (0.48 to 0.95 ns), because both follow p1b and the
-       strobe net is lighter.
+       rows: in clkgen_phases, with 100 fF on each phase net, it rises after
+       hold (2.24 to 5.64 ns) and crosses mid-supply ahead of p1 (0.48 to
+       0.95 ns), because both follow p1b and the strobe net is lighter.
      - clock_strobe_after_hold and clock_strobe_before_p1 in clkgen_phases
        at every corner.
    * - S6
@@ -495,3 +496,10 @@ run that covers it.
        fault's patch at every corner (41.0, 42.99 and 43.1 dB at typical,
        slow and fast, against 62 dB). The fault has not been run through
        signoff run since.
+   * - S8
+     - clkgen_phases loads each phase net with 100 fF, more than the macro,
+       so its spacings read longer.
+     - minor
+     - Documents name the load; no requirement binds the 1 ns rows, so the
+       circuit stays.
+     - No bench in the macro's load.

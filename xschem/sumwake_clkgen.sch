@@ -83,7 +83,7 @@ C {lab_pin.sym} 420 -870 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 420 -900 0 1 {name=l40 lab=vss}
 
 T {PHASE DRIVERS} 0 -760 0 0 0.3 0.3 {}
-T {p1b = NOR(p1a, d1b), with d1b p1a through two slow inverters: p1 rises one stage after p1a, and falls about 2 ns after it at typical, so p1a opens first at the end of the phase. p2 follows p2a the same way.} 0 -730 0 0 0.15 0.15 {}
+T {p1b = NOR(p1a, d1b), with d1b p1a through two slow inverters: p1 rises one stage after p1a, and falls about 2 ns after it at typical with 100 fF on each phase net, so p1a opens first at the end of the phase. p2 follows p2a the same way.} 0 -730 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -640 0 0 {name=MOP[4:0] l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -670 0 1 {name=l41 lab=avdd}
 C {lab_pin.sym} -20 -640 0 0 {name=l42 lab=p1ab,p1b,p2ab,p2b,holdb}
@@ -267,7 +267,7 @@ C {lab_pin.sym} 820 490 0 1 {name=l131 lab=avdd}
 C {lab_pin.sym} 780 520 0 0 {name=l132 lab=hold,p2}
 C {lab_pin.sym} 820 550 0 1 {name=l133 lab=hl,p2l}
 C {lab_pin.sym} 820 520 0 1 {name=l134 lab=avdd}
-T {L 1u: hold settles 1 ns or more before p2 moves, and p2 before hold} 860 480 0 0 0.15 0.15 {}
+T {L 1u: hold settles 1 ns or more before p2 moves, and p2 before hold, with 100 fF on each phase net} 860 480 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 660 0 0 {name=MLN[1:0] l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 630 0 1 {name=l135 lab=hl,p2l}
 C {lab_pin.sym} 780 660 0 0 {name=l136 lab=hold,p2}

@@ -87,12 +87,12 @@ int1 extracted where the bench holds it):
 | op-amp 1 stack, smallest Vds - Vdsat | >= 50 mV | 74.9 mV | 64.9 mV | 96.0 mV | opamp_open |
 | op-amp 1 start after pd release | < 10 us | 1.15 us | 1.85 us | 0.686 us | opamp_start |
 | ib1 | 0.6 to 1.6 uA | 1.00 uA | 0.744 uA | 1.40 uA | bias_start |
-| non-overlap gap | >= 1 ns | 3.90 ns | 6.30 ns | 2.80 ns | clkgen_phases |
-| p1a ahead of p1, p2a ahead of p2 | >= 1 ns | 2.35 ns | 3.80 ns | 1.66 ns | clkgen_phases |
-| hold off to p2 on, p2 off to hold on | >= 1 ns | 1.60 ns | 2.50 ns | 1.30 ns | clkgen_phases |
-| p1 off to hold off | >= 15 ns | 23.8 ns | 28.0 ns | 24.2 ns | clkgen_phases |
-| strobe after hold | >= 0 ns | 3.32 ns | 5.65 ns | 2.25 ns | clkgen_phases |
-| strobe ahead of p1 | >= 0 ns | 0.64 ns | 0.94 ns | 0.47 ns | clkgen_phases |
+| non-overlap gap | >= 1 ns | 3.90 ns | 6.30 ns | 2.80 ns | clkgen_phases, with 100 fF on each phase net |
+| p1a ahead of p1, p2a ahead of p2 | >= 1 ns | 2.35 ns | 3.80 ns | 1.66 ns | clkgen_phases, with 100 fF on each phase net |
+| hold off to p2 on, p2 off to hold on | >= 1 ns | 1.60 ns | 2.50 ns | 1.30 ns | clkgen_phases, with 100 fF on each phase net |
+| p1 off to hold off | >= 15 ns | 23.8 ns | 28.0 ns | 24.2 ns | clkgen_phases, with 100 fF on each phase net |
+| strobe after hold | >= 0 ns | 3.32 ns | 5.65 ns | 2.25 ns | clkgen_phases, with 100 fF on each phase net |
+| strobe ahead of p1 | >= 0 ns | 0.64 ns | 0.94 ns | 0.47 ns | clkgen_phases, with 100 fF on each phase net |
 | comparator delay at 1 mV | < 200 ns | 2.60 ns | 4.04 ns | 2.12 ns | comp_decide |
 | comparator offset with kickback, 3 sigma of 30 samples | within 90 mV | -46.5 to 59.1 mV | | | comp_offset (typical only) |
 | strobes left undecided, 256 cycles | 0 | 0 | 0 | 0 | wakeup |
@@ -104,6 +104,9 @@ int1 extracted where the bench holds it):
 | ready after each of four releases, wake = 5 | 8 clocks | 8 | 8 | 8 | wake_modes |
 | pd to every switch open | < 500 ns | 5.10 ns | 7.07 ns | 4.23 ns | wake_modes |
 | power-down current after a conversion, 70 C | < 0.5 uA | 0.0083 uA | 0.0014 uA | 0.142 uA | powerdown_entry |
+
+In the macro's own load the spacings are shorter: the p1a and p2a advance
+fails its 1 ns row at typical and fast, and the hold-to-p2 spacing at fast.
 
 The crossings of the specification's ranges (slow and hot, fast and hot at
 1.08 V, fast and cold at 1.32 V, passives crossed against transistors) are run

@@ -23,10 +23,10 @@ The delay therefore ramps only after the falling clock edge, and as p1 rises
 the whole chain flips within the rising edge's own cluster of time points
 instead of ramping again 10 to 22 ns later.
 
-The strobe follows p1b, as p1 does, but its net is lighter, so it crosses
-mid-supply 0.48 to 0.95 ns ahead of p1 and 2.2 to 5.6 ns after hold. Both
-figures are project rows now (clock_strobe_after_hold and
-clock_strobe_before_p1).
+The strobe follows p1b, as p1 does, but its net is lighter, so in
+clkgen_phases, with 100 fF on each phase net, it crosses mid-supply 0.48 to
+0.95 ns ahead of p1 and 2.2 to 5.6 ns after hold. Both figures are project
+rows now (clock_strobe_after_hold and clock_strobe_before_p1).
 
 ## Cost before and after
 
@@ -69,9 +69,10 @@ machine, so their CPU figures are high against loop_cost's.
   several nanoseconds while the summing nodes, the op-amps and the switch
   charge settle, at 40 to 90 points a nanosecond at trtol 1. The t1 and t2
   crossings, which move no switch, cost 10 to 13 points each.
-- The eight moments above cannot merge further without easing a row. At the
-  typical corner each 1 ns row at fast becomes 1.6 to 2.4 ns, so the rising
-  cluster stays about 5 ns long and the cluster at hold and p2 about 3 ns.
+- The eight moments above cannot merge further without easing a row. In
+  clkgen_phases, with 100 fF on each phase net, each 1 ns row at fast is 1.6
+  to 2.4 ns at the typical corner, so the rising cluster stays about 5 ns
+  long and the cluster at hold and p2 about 3 ns.
   Cutting those gaps to the 1 ns bound at fast would save an estimated 50 to
   100 points a clock at trtol 1, from the point densities above (not run),
   and would leave no margin at the crossings.

@@ -24,8 +24,9 @@ of the phases waits for the state it needs:
   one stage after p1a and falls about 2 ns after it. p2 follows p2a the
   same way.
 - hl and p2l are inverters of L 1u, which keep the order of hold and p2 at
-  1 ns or more at fast. With run low, hold is low, so power-down opens
-  Ci's switch to inn as the sequencer clears run.
+  1 ns or more at fast in clkgen_phases, with 100 fF on each phase net.
+  With run low, hold is low, so power-down opens Ci's switch to inn as the
+  sequencer clears run.
 
 clkgen_phases with a ramp as the settling delay (ns):
 
