@@ -25,7 +25,7 @@ xdut avdd 0 clk run p1 p1b p1a p1ab p2 p2b p2a p2ab hold holdb strobe sumwake_cl
 
 * LOADS
 * 100 fF on every phase net, more than the integrators' switch gates and the
-* macro's wiring give it. The strobe drives the real comparator.
+* macro's wiring put on each. The strobe drives the real comparator.
 cl1 p1 0 100f
 cl2 p1b 0 100f
 cl3 p1a 0 100f

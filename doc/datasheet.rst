@@ -284,8 +284,10 @@ run signoff/sumwake.toml``), except those marked as single runs, which come
 from ``signoff sim signoff/sumwake.toml BENCH`` at every corner on commit
 91fa9e6, with int1 from its extraction. That commit repairs the two items on
 which the CI run failed, int1_offset's start and the model's threshold
-search (README, Results). In signoff/sumwake.toml int1 is simulated from its
-extraction wherever a bench holds it.
+search (README, Results). The clean-clone CI run of commit 6d69db5, on the
+same circuit, gave the same worst figure and spread over corners for every
+row of signoff/sumwake.toml that ran. In signoff/sumwake.toml int1 is simulated from its extraction wherever
+a bench holds it.
 
 Rows of the specification
 ~~~~~~~~~~~~~~~~~~~~~~~~~

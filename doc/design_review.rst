@@ -494,8 +494,8 @@ run that covers it.
        70 C", "A floor on the search step").
      - The model bench at every corner at commit 91fa9e6, and with the
        fault's patch at every corner (41.0, 42.99 and 43.1 dB at typical,
-       slow and fast, against 62 dB). The fault has not been run through
-       signoff run since.
+       slow and fast, against 62 dB); signoff run's faults check in the
+       clean-clone CI run of commit 6d69db5 caught it at 41.0 to 43.1 dB.
    * - S8
      - clkgen_phases loads each phase net with 100 fF, more than the macro,
        so its spacings read longer.

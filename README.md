@@ -34,9 +34,13 @@ which stopped with "timestep too small" on vcm, and the planted fault
 int2_double_cs2 left the model bench with an error at slow instead of a
 failing row. Both are repaired in commit 91fa9e6, whose int1_offset and
 model figures below come from `signoff sim` runs of that commit at every
-corner. The whole CI was not run again after the repair, so
-signoff/sumwake_int1.toml, which the failed run did not reach, was run on
-its own (`signoff run signoff/sumwake_int1.toml`, commit 91fa9e6). In
+corner. The whole CI was run again on a clean clone at commit 6d69db5, on
+the circuit of 91fa9e6. There every row of signoff/sumwake.toml that ran
+gave the worst figure and the spread over corners listed below, the planted
+faults were caught (5 of 5, int2_double_cs2 at 41.0 to 43.1 dB against
+62 dB), signoff/sumwake.toml ended SIGNOFF OPEN on the listed
+loop_sndr_transistors alone, and signoff/sumwake_int1.toml ended SIGNOFF
+PASS. In
 signoff/sumwake.toml int1 is simulated from its extraction and every other
 block from its schematic. Corners are typ_1p20V_27C, slow_1p08V_0C (wcs
 passives) and fast_1p32V_70C (bcs passives). One bench at one corner is
@@ -122,16 +126,16 @@ the clock from a kit buffer and start from zero node voltages in power-down
 
 ### Run times
 
-The CI run of commit 544fd92 took 92 minutes on 8 cores, with other runs
-sharing the machine for part of it. Its CPU was not collected bench by
-bench. The largest share is wakeup, whose logs give 51 to 56 minutes of
-ngspice analysis a corner (about 860 accepted points and 11 to 12 s of CPU
-a clock) and about 8 minutes more for the model's block decks. wakeup alone
-is therefore about 190 core-minutes, over the 150 that a 2-core machine may
-spend within 120 minutes (listed in signoff/pending as ci_budget). Each
-bench's `minutes` was set at least 1.5 times its CPU as measured on this
-machine by single runs, which came out about twice the figures of earlier
-runs.
+The clean-clone CI run of commit 6d69db5, with no other run on the machine,
+took 58 minutes on 8 cores and 226 core-minutes of user CPU (bash's time),
+over the 150 that a 2-core machine may spend within 120 minutes (listed in
+signoff/pending as ci_budget). Its CPU was not collected bench by bench. The
+largest share is wakeup, whose logs give 32 to 35 minutes of ngspice
+analysis a corner. In the CI run of commit 544fd92, with other runs sharing
+the machine for part of it, they gave 51 to 56 minutes a corner (about 860
+accepted points and 11 to 12 s of CPU a clock). Each bench's `minutes` was
+set at least 1.5 times its CPU as measured on this machine by single runs,
+which came out about twice the figures of earlier runs.
 
 ## Pins
 
