@@ -50,9 +50,7 @@ proc edit_deck {text reltol xtrtol stop} {
 proc start_run {folder name text} {
     file mkdir $folder
     prepare_folder $folder
-    set handle [open [file join $folder $name.sp] w]
-    puts $handle $text
-    close $handle
+    ::sumwake::model::write_deck [file join $folder $name.sp] $text
     set here [pwd]
     cd $folder
     set channel [open |[list ngspice -b $name.sp 2>@1] r]

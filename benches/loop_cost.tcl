@@ -33,9 +33,7 @@ if {[catch {
 
     # RUN
     prepare_folder $folder
-    set handle [open [file join $folder cost.sp] w]
-    puts $handle [edit_deck $text $xtrtol $stop $saved]
-    close $handle
+    ::sumwake::model::write_deck [file join $folder cost.sp] [edit_deck $text $xtrtol $stop $saved]
     cd $folder
     set status [catch {exec ngspice -b cost.sp >& cost.log} message]
     cd $root

@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] accuracy.tcl]
 namespace eval ::sumwake::model {
     namespace export deck_text read_figures int1_gains int2_gains swing_limits \
         budget_share swing_margin capacitor_noise comparator_threshold loop_bracket loop_threshold search_steps search_text search_settings sampled_noise inband_noise inband_terms model_parameters \
-        plusargs read_plusargs read_bits density_delta prepare_folder run_ngspice run_blocks \
+        plusargs read_plusargs read_bits density_delta prepare_folder write_deck run_ngspice run_blocks \
         run_model block_decks
     variable here [file dirname [file normalize [info script]]]
 }
@@ -447,14 +447,44 @@ proc ::sumwake::model::prepare_folder {folder} {
     file copy -force $spiceinit [file join $folder .spiceinit]
 }
 
+# Writes a deck into its run folder. ngspice lowercases a .model line except
+# in a file= parameter, so a d_cosim sim_args path with capitals in it names
+# no file, and the co-simulation then waits for ever instead of failing. The
+# file that each sim_args names first is copied into the run folder under its
+# own name in lower case, and the deck names the copy.
+proc ::sumwake::model::write_deck {path text} {
+    set folder [file dirname $path]
+    set copies [dict create]
+    set written {}
+    while {[regexp -indices {sim_args\s*=\s*\[\s*"([^"]*)"} $text -> name]} {
+        lassign $name from to
+        set file [string range $text $from $to]
+        if {[file pathtype $file] ne "absolute"} {
+            error "model: co-simulation file $file is not an absolute path"
+        }
+        if {![file readable $file]} {
+            error "model: no co-simulation file $file"
+        }
+        set copy [string tolower [file tail $file]]
+        if {[dict exists $copies $copy] && [dict get $copies $copy] ne $file} {
+            error "model: co-simulation files [dict get $copies $copy] and $file share the name $copy"
+        }
+        dict set copies $copy $file
+        file copy -force $file [file join $folder $copy]
+        append written [string range $text 0 [expr {$from - 1}]] ./$copy
+        set text [string range $text [expr {$to + 1}] end]
+    }
+    set handle [open $path w]
+    puts $handle $written$text
+    close $handle
+}
+
 # Runs one ngspice deck in folder and returns the path of its log. ngspice
 # can end with status 0 after an error, so its log is searched too.
 proc ::sumwake::model::run_ngspice {folder name text} {
     set deck [file join $folder $name.sp]
     set log [file join $folder $name.log]
-    set handle [open $deck w]
-    puts $handle $text
-    close $handle
+    write_deck $deck $text
     set here [pwd]
     cd $folder
     set status [catch {exec ngspice -b $name.sp >& $name.log} message]

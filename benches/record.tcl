@@ -162,9 +162,7 @@ proc ::sumwake::record::run_segment {folder number deck header netlist root cell
         puts $handle $line
     }
     close $handle
-    set handle [open [file join $here segment.sp] w]
-    puts $handle $text
-    close $handle
+    ::sumwake::model::write_deck [file join $here segment.sp] $text
     set previous [pwd]
     cd $here
     set status [catch {exec ngspice -b segment.sp >& segment.log} message]

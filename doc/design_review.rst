@@ -503,3 +503,14 @@ run that covers it.
      - Documents name the load; no requirement binds the 1 ns rows, so the
        circuit stays.
      - No bench in the macro's load.
+   * - S9
+     - Found in a clean-clone CI run of commit a977696 in a folder from
+       mktemp -d: ngspice lowercased the absolute path of the sequencer's
+       Icarus build in the wakeup deck, so the co-simulation found no file
+       and failed or hung.
+     - serious
+     - Our benches write their decks through write_deck, which copies that
+       file into the run folder under a lower-case name (design note
+       "wakeup waited for ever in a checkout under a mixed-case path").
+     - The write-deck cases of tests/model.test, and CI from a clean clone
+       in a folder from mktemp -d.

@@ -68,6 +68,44 @@ test deck-no-title {a deck whose first line is a comment is an error} -body {
     deck_text [file join $cases deck_no_title.sp] h n r
 } -returnCodes error -match glob -result {*title line*}
 
+# WRITTEN DECKS
+
+test write-deck-cosim {a co-simulation file under a mixed-case path is copied in lower case} -body {
+    set source [makeDirectory Mixed_Case]
+    makeFile {vvp image} Seq.VVP $source
+    set folder [makeDirectory deck_run]
+    write_deck [file join $folder run.sp] "t\n.model m d_cosim simulation=\"ivlng\" sim_args=\[\"$source/Seq.VVP\"\]\n.end"
+    set text [::sumwake::model::read_text [file join $folder run.sp] deck]
+    list [regexp -line {^\.model m d_cosim simulation="ivlng" sim_args=\["\./seq\.vvp"\]$} $text] \
+        [string match *Mixed_Case* $text] [string trim [::sumwake::model::read_text [file join $folder seq.vvp] copy]]
+} -result {1 0 {vvp image}}
+
+test write-deck-plain {a deck without sim_args is written as it is} -body {
+    set folder [makeDirectory deck_run]
+    write_deck [file join $folder run.sp] "t\nV1 A 0 1\n.end"
+    ::sumwake::model::read_text [file join $folder run.sp] deck
+} -result "t\nV1 A 0 1\n.end\n"
+
+test write-deck-same-name {two co-simulation files that share a name in lower case are an error} -body {
+    set first [makeDirectory Cosim_A]
+    set second [makeDirectory Cosim_B]
+    makeFile a Seq.vvp $first
+    makeFile b seq.vvp $second
+    set folder [makeDirectory deck_run]
+    write_deck [file join $folder run.sp] \
+        "t\n.model a d_cosim sim_args=\[\"$first/Seq.vvp\"\]\n.model b d_cosim sim_args=\[\"$second/seq.vvp\"\]"
+} -returnCodes error -match glob -result {*share the name seq.vvp}
+
+test write-deck-missing {a co-simulation file that is missing is an error} -body {
+    set folder [makeDirectory deck_run]
+    write_deck [file join $folder run.sp] "t\n.model m d_cosim sim_args=\[\"/no/such/Seq.vvp\"\]"
+} -returnCodes error -match glob -result {model: no co-simulation file /no/such/Seq.vvp}
+
+test write-deck-relative {a co-simulation file given by a relative path is an error} -body {
+    set folder [makeDirectory deck_run]
+    write_deck [file join $folder run.sp] "t\n.model m d_cosim sim_args=\[\"build/seq.vvp\"\]"
+} -returnCodes error -match glob -result {*not an absolute path}
+
 # FIGURES
 
 test figures-good {figures are read by name, the last value printed wins} -body {
